@@ -1,0 +1,66 @@
+# ZORA build and sign-off
+
+CELLS := zr_inv_4 zr_tap_1 zr_fill_1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+STAGE := sh scripts/stage.sh
+VIEW_SOURCES := magic/views.tcl tcl/spec.tcl tcl/gds.tcl signoff/zora.limits.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SITE_LEF := build/lef/zr_site.lef
+
+.PHONY: all tools views signoff check test draw commit-views sizing clean
+
+all: tools
+	@$(STAGE) views $(MAKE) --no-print-directory views
+	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
+
+test: tools
+	@$(STAGE) views $(MAKE) --no-print-directory views
+	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	@$(STAGE) tests $(MAKE) --no-print-directory check
+
+# Install the Debian packages on first use
+tools:
+	@sh scripts/install.sh
+
+# Layout views of every cell
+views: $(GDS) $(SITE_LEF)
+
+# A cell's layout sits in a folder of its own name
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.mag $(VIEW_SOURCES)
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) magic/views.tcl </dev/null >build/log/views_$*.log 2>&1 || { tail -n 20 build/log/views_$*.log; exit 1; }
+	@grep "^views:" build/log/views_$*.log
+
+$(SITE_LEF): tcl/site_lef.tcl tcl/spec.tcl signoff/zora.limits.toml
+	tclsh tcl/site_lef.tcl $@
+
+# Whole sign-off; SIGNOFF OPEN exits 0 while every failure is pending
+signoff: views
+	signoff run signoff/zora.toml
+
+# Own tests
+check:
+	tclsh tests/all.tcl
+
+# Redraw the committed layouts from their drawing scripts
+draw:
+	@mkdir -p build/log
+	@for cell in $(CELLS); do \
+		echo "draw: $$cell"; \
+		$(MAGIC) magic/draw/$$cell.tcl </dev/null >build/log/draw_$$cell.log 2>&1 || exit 1; \
+	done
+
+# Copy the rebuilt views over the committed ones
+commit-views: views
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+# P/N sizing sweep of zr_inv_4
+sizing:
+	tclsh sizing/sweep.tcl
+
+clean:
+	rm -rf build

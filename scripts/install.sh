@@ -1,0 +1,28 @@
+#!/bin/sh
+# Debian packages and tool check
+
+packages="tcl tcllib make rsync git"
+
+# Install missing packages
+missing=""
+for package in $packages; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    echo "install:$missing"
+    apt-get update -q && apt-get install -y -q $missing || exit 1
+fi
+
+# Check the EDA tools, which come with the machine and not from Debian
+status=0
+for tool in magic netgen ngspice klayout signoff tclsh; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "install: $tool is not on PATH" >&2
+        status=1
+    fi
+done
+if [ -z "$PDK_ROOT" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" ]; then
+    echo "install: PDK_ROOT does not hold sky130A" >&2
+    status=1
+fi
+exit $status

@@ -1,0 +1,3 @@
+# escape outside the supported set
+
+pin_layer = "li\q1"

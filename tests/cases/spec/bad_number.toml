@@ -1,0 +1,4 @@
+# number with two points
+
+[vars]
+grid_um = 1.2.3

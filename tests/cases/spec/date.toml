@@ -1,0 +1,3 @@
+# date
+
+released = 2024-05-27

@@ -1,0 +1,3 @@
+# dotted key
+
+vars.tracks = 16

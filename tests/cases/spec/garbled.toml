@@ -1,0 +1,5 @@
+# garbled line
+
+[vars]
+tracks = 16
+height_um == 5.44

@@ -1,0 +1,3 @@
+# inline table
+
+corner = { name = "tt", vdd = 1.8 }

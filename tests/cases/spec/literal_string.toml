@@ -1,0 +1,3 @@
+# literal string
+
+kit = 'sky130'

@@ -1,0 +1,7 @@
+# another spec
+
+kind = "cells"
+kit = "nokit"
+
+[vars]
+tracks = 9

@@ -1,0 +1,14 @@
+# tables and arrays of tables
+
+kind = "cells"
+
+[[corner]]
+name = "tt"
+
+[limits]
+max = 5
+
+[[corner]]   # second corner
+name = "ss"
+
+[[empty]]

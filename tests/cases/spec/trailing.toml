@@ -1,0 +1,3 @@
+# text after a value
+
+tracks = 16 tracks

@@ -1,0 +1,3 @@
+# string without its closing quote
+
+kit = "sky130
