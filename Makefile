@@ -9,16 +9,21 @@ VIEW_SOURCES := magic/views.tcl tcl/spec.tcl tcl/gds.tcl signoff/zora.limits.tom
 GDS := $(CELLS:%=build/gds/%.gds)
 SITE_LEF := build/lef/zr_site.lef
 
-.PHONY: all tools views signoff check test draw commit-views sizing clean
+.PHONY: all tools views signoff signoff-run check test draw commit-views sizing clean
 
+# A failed cell does not stop the others, and signoff always runs, so every cell gets a result
 all: tools
-	@$(STAGE) views $(MAKE) --no-print-directory views
-	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	@status=0; \
+	$(STAGE) views $(MAKE) --no-print-directory -k views || status=1; \
+	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1; \
+	exit $$status
 
 test: tools
-	@$(STAGE) views $(MAKE) --no-print-directory views
-	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
-	@$(STAGE) tests $(MAKE) --no-print-directory check
+	@status=0; \
+	$(STAGE) views $(MAKE) --no-print-directory -k views || status=1; \
+	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1; \
+	$(STAGE) tests $(MAKE) --no-print-directory check || status=1; \
+	exit $$status
 
 # Install the Debian packages on first use
 tools:
@@ -39,6 +44,9 @@ $(SITE_LEF): tcl/site_lef.tcl tcl/spec.tcl signoff/zora.limits.toml
 
 # Whole sign-off; SIGNOFF OPEN exits 0 while every failure is pending
 signoff: views
+	signoff run signoff/zora.toml
+
+signoff-run:
 	signoff run signoff/zora.toml
 
 # Own tests

@@ -21,7 +21,6 @@ proc pin {name layer index class use x1 y1 x2 y2} {
 proc start_cell {name} {
     drc off
     cellname rename (UNNAMED) $name
-    edit
 }
 
 # Finish the cell with its abutment box and LEF properties
@@ -34,5 +33,10 @@ proc finish_cell {name width height class {symmetry "X Y"}} {
     property LEFsite [spec::var site]
     property LEFsymmetry $symmetry
     property generator "magic/draw/$name.tcl"
-    save [file join $::root cells $name $name]
+    set cells [file join $::root cells]
+    if {[info exists ::env(ZORA_CELLS)]} {
+        set cells $::env(ZORA_CELLS)
+    }
+    file mkdir [file join $cells $name]
+    save [file join $cells $name $name]
 }

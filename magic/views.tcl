@@ -17,16 +17,27 @@ proc main {} {
         fail "set CELL to the cell name"
     }
     set cell $env(CELL)
-    set source [file join $root cells $cell $cell.mag]
+    set cells [file join $root cells]
+    if {[info exists env(ZORA_CELLS)]} {
+        set cells [file normalize $env(ZORA_CELLS)]
+    }
+    set source [file join $cells $cell $cell.mag]
     if {![file readable $source]} {
         fail "$cell: cannot read $source"
     }
 
     # Work in a folder of the cell's own so that .ext files stay apart
     set build [file join $root build]
+    if {[info exists env(ZORA_BUILD)]} {
+        set build [file normalize $env(ZORA_BUILD)]
+    }
     set work [file join $build work $cell]
     file mkdir $work [file join $build gds] [file join $build lef] [file join $build cdl] [file join $build ext]
     cd $work
+
+    # Remove old views so that a failed run leaves none behind
+    file delete [file join $build gds $cell.gds] [file join $build lef $cell.lef] \
+        [file join $build cdl $cell.cdl] [file join $build ext $cell.spice]
     file copy -force $source $work
 
     # Load and check the frame
@@ -59,7 +70,7 @@ proc main {} {
     if {$sites < 1 || abs($width - $sites * $site) > $grid / 2} {
         fail "$cell: width $width um is not a whole number of $site um sites"
     }
-    puts "views: $cell is $sites sites ($width x $height um)"
+    puts [format "views: %s is %d sites (%.3f x %.3f um)" $cell $sites $width $height]
 
     # Extract with parasitic capacitance
     extract style ngspice()

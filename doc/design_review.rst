@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They were given only the
+requirements, the specification and the plan, and each worked concrete cases through it with the kit's rules
+and short ngspice runs on stand-in netlists. A second review read the plan and the specification only and
+simulated nothing. The plan and the specification were fixed after the first review. This table keeps each
+finding, its fix and the test or run that covers it. A row marked *open* names a part that is not built
+yet. Its rule is written into that part's row in ``signoff/pending``, where it stays until the part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Magic grows nsdm and psdm 0.125 um from diffusion and bridges them only inside one cell. The kit's
+       ``inv_4``, written alone, ends nsdm 0.06 um inside each side, so two such cells abutted as GDS leave a
+       0.12 um gap under the 0.38 um implant rule. A one-site tap cell cannot hold a 0.17 um tap with its
+       implant enclosure and still meet its neighbour.
+     - blocker
+     - The template gives an implant profile that reaches both sides. ``magic/views.tcl`` places it in every
+       cell's GDS as a read-only subcell named after the cell. A tap cell's reversed implants stop 0.38 um
+       short of the seam, because at the seam they met a logic neighbour's corner to corner and broke nsdm.1,
+       nsdm.2, psdm.1 and psdm.2 in the first signoff run.
+     - ``signoff`` drc and abutment on the merged GDS (pass); ``tests/views.test`` views-2.2 and views-2.3
+       hold both profiles. The row-audit case with the implant one grid step short of the side is open.
+   * - R2
+     - With the chain's worst stage held to 10% at tt and ss and the sizing set for equal rise and fall at
+       tt, stand-in chains gave 17% at tt on a fanout-of-one balance, or 12.4 to 16% at ss on a fanout-of-four
+       balance. No P/N ratio met both corners.
+     - blocker
+     - Every chain stage drives a fanout of four. The rows are 5% at tt, 15% at every corner and 10% as a
+       stretch row. The P/N ratio of ``zr_inv_4`` is swept before it is drawn.
+     - ``doc/sizing.md`` (the sweep on the schematic and on the extracted netlist). The ``set_chain`` rows are
+       open.
+   * - R3
+     - Rise and fall tables of a cell balanced to 4% differ by about 1.2 ps at a point. Swapped, every entry
+       stays within the 2 ps of ``arcs``, and no other check looked at the sense, so a planted swap passed.
+     - blocker
+     - An own balance check compares the sign and size of rise minus fall in the Liberty with ``set_chain``
+       and the arcs items, at every point where they differ by more than 0.5 ps. The swap is planted in the
+       ss Liberty. The tt case is written too and, where the cell is balanced within 0.5 ps, kept as a listed
+       miss.
+     - open (balance check and both faults)
+   * - R4
+     - A 4x chain restores its nodes against small strikes. Stand-ins gave no output pulse for 10 to 110 fC at
+       tt and 10 to 90 fC at ss, and 10 to 40 ps noise pulses at full height never reached the output. At ss a
+       1.8 V height is above the supply. A failed measure voids the bench run.
+     - major
+     - Masked points are results (width 0 with a masked flag, the measures in ``may_fail``). The critical
+       charge of each node and state is found by bisection with a fixed count. Noise heights are shares of the
+       corner's supply. The raw reader classifies masked points on its own.
+     - open (transient study)
+   * - R5
+     - Hold of the kit flip-flops is negative (``dfxtp_1`` at tt gives -29 ps and -47 ps in the kit's
+       Liberty). A search over positive offsets never brackets it and returns its end, and z(k) for a 100 ps
+       pulse is then off by a factor of 2 to 4. Pairing the wrong edges gives a third answer.
+     - major
+     - Searches bracket from negative to positive offsets, and a bracket that does not straddle fails. A
+       rising glitch takes setup(rise) + hold(fall) and a falling one setup(fall) + hold(rise). One point per
+       corner is compared with the kit's Liberty.
+     - open (aperture study and its EQ 2 test)
+   * - R6
+     - The li1 part of the L1M1 via is 0.17 um square. A 0.34 um pin moved 0.005 um still holds it on the
+       crossing, and an L-shaped pin moved along one arm keeps access through the other, so a pin moved just
+       off track passed.
+     - major
+     - A pin is on track when every li1 rectangle of it is centred on a track line across its width, and one
+       crossing takes the via.
+     - open (pin check and its one-step cases)
+   * - R7
+     - Verilog was generated into its committed path, so a stale model was overwritten and passed, and a
+       ``[[rebuilt]]`` pair cannot compare a file with itself. The site LEF went to ``lef/`` while the cell
+       LEFs went to ``build/lef/``, so the two sets differed by one file on a clean build.
+     - major
+     - Every generated view goes to ``build/`` first. ``tcl/site_lef.tcl`` writes the site LEF into
+       ``build/lef/`` beside the cell LEFs.
+     - ``signoff`` rebuilt for ``lef/*.lef`` (pass, four files). The Verilog and Liberty pairs are open until
+       the characteriser writes them.
+   * - R8
+     - The CI budget left out the aperture study and the flip-flop characterisation and had no 2-core line.
+       With 1 s a flip-flop transient and 5 s an ngspice start, the plan's own steps sum to about 73 minutes on
+       2 cores.
+     - major
+     - Budget table with a 2-core column, one ngspice process a sweep, searches with a fixed count, and stage
+       times printed by CI. Nothing is dropped from CI to fit.
+     - ``.ci/run`` and ``make test`` print each stage's time. The flip-flop stages are open.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - One cell with an open output makes the characteriser stop, so no Liberty is written and neither the
+       block, ``signoff run`` nor the verdict follows. A cell with a DRC error gets as far as ``signoff run``,
+       and an ordinary make rule stops there. The verdict table appears only when every cell is good.
+     - major
+     - ``make`` and ``make test`` build the views of every cell with ``make -k`` and always run ``signoff``,
+       then fail if either failed. The characteriser and the verdict are not built. Their rule (a stage
+       records a failure against its cell and goes on, and the verdict runs last and counts a missing
+       result as a failed item) is in the ``brief:audit:verdict`` row.
+     - fixed for views and signoff: ``tests/driver.test``, and a run of ``make`` on a copy whose
+       ``zr_fill_1.mag`` was garbled (the other two cells were built, ``signoff run`` judged them and passed
+       their items, and ``make`` exited 2); open for the characteriser and the verdict
+   * - S2
+     - An aborted strike run (ngspice stops with "timestep too small") prints width 0 with the masked flag,
+       because its measures are in ``may_fail``. The raw reader finds no crossing in the cut raw file and
+       agrees, so a crash passes as a masked strike.
+     - major
+     - A point is masked only if its raw data reaches the planned stop time with no crossing of half the
+       supply. Otherwise the run fails. The reader's tests include a truncated raw file.
+     - open (transient study); the rule is in the ``brief:study:set_strike`` and ``brief:study:raw_reader``
+       rows
+   * - S3
+     - Five runs a search with each search in one ngspice process still cost 10 s a search. Flip-flop
+       constraints need 432 searches and the aperture study 128, which takes 2-core CI to about 88 minutes.
+     - major
+     - Not fixed yet. The figures are measured below, and the row ``brief:ci:two_cores`` stays open until
+       the flip-flop stages are planned against them.
+     - still open (listed)

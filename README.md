@@ -1,0 +1,121 @@
+# ZORA
+
+ZORA (Zero-Offset Row Audit) decides whether a standard cell for SkyWater SKY130 can be placed in a row.
+You give it a hand-placed Magic layout and a schematic for each cell, and one command builds every view and
+signs the library off. The kit is proved on its own high-drive cells, the `zr_` library, drawn on a
+16-track template.
+
+## Commands
+
+On a fresh machine you need two commands. Each installs the Debian packages it needs on first use.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the views of every cell and runs `signoff run signoff/zora.toml` |
+| `make test` | the same, then the own tests (`tclsh tests/all.tcl`); this is the test command that CI runs |
+
+`signoff` is a tool that the project needs. It is installed on the machine and judges what the project
+built (`signoff help` describes it). Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN`
+means that every failed item is listed in `signoff/pending`, which CI prints on every run.
+
+The EDA tools (Magic, netgen, ngspice, KLayout, `signoff`) and the PDK come with the machine and are found
+through `PATH` and `PDK_ROOT`. `make` stops with a message if one of them is missing.
+
+Other targets run one step each: `make views`, `make signoff`, `make check` (own tests), `make draw`
+(rewrite the committed layouts from their drawing scripts), `make commit-views` (copy rebuilt LEFs over the
+committed ones) and `make sizing` (the P/N sweep of `zr_inv_4`).
+
+## Row template
+
+Every number of the template comes from `signoff/zora.limits.toml`, which is the specification that every
+check reads. It is a locked copy and is never edited here.
+
+| Item | Value |
+|---|---|
+| Height | 16 tracks of 0.34 um (5.44 um) |
+| Site | `zr_site`, 0.46 um wide; cell widths are whole sites |
+| Pins | li1, centred on track lines at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j |
+| Rails | met1, 0.96 um wide, VGND centred on y = 0 and VPWR on y = 5.44, side to side |
+| Well | nwell from y = 2.72 um to 0.19 um above the top edge and 0.19 um beyond both sides |
+| Implants | nsdm below the seam at 2.72 um and psdm above it, side to side, 0.19 um beyond the bottom or top edge |
+| Devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` |
+| Taps | separate tap cells; every diffusion within 15 um of a tap |
+| Corners | tt (1.80 V, 25 C) and ss (1.60 V, 100 C) |
+
+## Cells
+
+| Cell | Function | Size (sites) | Area (um2) | Devices |
+|---|---|---|---|---|
+| `zr_inv_4` | Y = !A | 5 | 12.51 | 4 x nfet 0.65/0.15, 4 x pfet 1.70/0.15 |
+| `zr_tap_1` | ties nwell to VPWR and substrate to VGND | 1 | 2.50 | none |
+| `zr_fill_1` | filler | 1 | 2.50 | none |
+
+The areas are the `CELL.area_um2` figures of `signoff run`. The P/N ratio of `zr_inv_4` is set for equal rise
+and fall at tt at a fanout of four, as `doc/sizing.md` shows.
+
+### Ports
+
+| Cell | Port | Direction | Layer |
+|---|---|---|---|
+| `zr_inv_4` | A | input | li1, x = 1.15 um |
+| `zr_inv_4` | Y | output | li1, x = 0.69 um and 1.61 um, joined by a met1 strap |
+| all | VPWR, VGND | supply | met1 rails |
+| `zr_inv_4`, `zr_fill_1` | VPB, VNB | body | nwell, pwell |
+
+`zr_tap_1` has no VPB or VNB port, because its taps join the wells to VPWR and VGND.
+
+## Layout and views
+
+Each cell has a folder `cells/NAME/` with the layout `NAME.mag`, the schematic `NAME.spice` (written from
+the circuit, never from the layout) and the Verilog model `NAME.v`. The layouts are written by the drawing
+scripts in `magic/draw/`, which place every shape by its coordinates. If you change a layout, change its
+script and run `make draw`. A test holds each `.mag` equal to what its script writes.
+
+`magic/views.tcl` runs in Magic in batch and writes, for one cell:
+
+| File | Content |
+|---|---|
+| `build/gds/NAME.gds` | the layout with the template implant profile |
+| `build/lef/NAME.lef` | the abstract, with pins from the port labels and the rest as OBS |
+| `build/cdl/NAME.cdl` | the layout netlist for LVS decks |
+| `build/ext/NAME.spice` | an own extraction with parasitic capacitance |
+
+`tcl/site_lef.tcl` writes `build/lef/zr_site.lef`. Magic ends nsdm and psdm 0.125 um beyond the diffusion,
+so two cells written alone would leave a gap under the implant spacing when they are abutted as GDS. The
+view writer therefore places the template implant profile in every GDS as a read-only subcell named
+`NAME_implants`. The profile of a tap cell is reversed and stops 0.38 um (the nsdm and psdm spacing) short
+of the seam, so that it meets a logic neighbour's implant along edges only.
+
+The committed LEFs in `lef/` must equal the rebuilt ones, which `signoff`'s rebuilt check enforces.
+
+## Sign-off status
+
+The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass for all three cells:
+
+| Check | Result |
+|---|---|
+| drc (KLayout deck and Magic's full rules, cells between taps) | pass |
+| abutment (every pair in every flip) | pass |
+| lvs | pass |
+| pex | pass |
+| lef | pass |
+| original | pass |
+| logic | pass |
+| lock, rebuilt | pass |
+| faults (LEF pin moved off its shape, LEF SIZE one site wider) | both caught by lef |
+
+Liberty, arcs, the routed block and the chain rows are open and listed in `signoff/pending`, with every cell,
+study and fault that is not built yet.
+
+## Tests
+
+`tclsh tests/all.tcl` runs the tcltest suite and ends with a line `N passed, N failed`. Test inputs that the
+project writes are in `tests/cases/`, and files taken from elsewhere go in `tests/fixtures/`. The planted
+faults are in `tests/faults/`.
+
+## Documents
+
+| File | Content |
+|---|---|
+| `doc/sizing.md` | the P/N sweep of `zr_inv_4` on the schematic and on the extracted netlist |
+| `doc/design_review.rst` | the findings of the design reviews and what covers each |
