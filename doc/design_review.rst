@@ -134,3 +134,27 @@ Second review
      - Not fixed yet. The figures are measured below, and the row ``brief:ci:two_cores`` stays open until
        the flip-flop stages are planned against them.
      - still open (listed)
+
+Own runs
+--------
+
+The sizing sweep found one more case in the plan while this table was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ``set_chain`` times tpLH and tpHL of every stage on one 200 ps pulse. At ss a stage of the
+       fanout-of-four ``zr_inv_4`` chain takes over 100 ps, and the pulse never crosses half the supply at n2.
+       The chain then has no edges to time, and ``chain_mismatch`` cannot be measured at ss. At tt the
+       trailing edge arrives before a node settles, which adds a few percent of stage-to-stage mismatch.
+     - major
+     - Not built yet. The bench must time tpLH and tpHL on edges that settle, and report the width of the
+       200 ps pulse at the output apart, as a masked result where it dies.
+     - ``doc/sizing.md`` (200 ps and 1000 ps sweeps); the rule is in the ``brief:study:set_chain`` row

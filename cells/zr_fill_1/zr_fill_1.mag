@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797713973
+timestamp 1797715198
 << nwell >>
 rect -38 544 130 1126
 << pwell >>

@@ -7,8 +7,8 @@ XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * pull-up, four fingers
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
-XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
-XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
-XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.835 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.835 l=0.15
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.835 l=0.15
+XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.835 l=0.15
 .ends

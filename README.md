@@ -46,7 +46,7 @@ check reads. It is a locked copy and is never edited here.
 
 | Cell | Function | Size (sites) | Area (um2) | Devices |
 |---|---|---|---|---|
-| `zr_inv_4` | Y = !A | 5 | 12.51 | 4 x nfet 0.65/0.15, 4 x pfet 1.70/0.15 |
+| `zr_inv_4` | Y = !A | 5 | 12.51 | 4 x nfet 0.65/0.15, 4 x pfet 1.835/0.15 |
 | `zr_tap_1` | ties nwell to VPWR and substrate to VGND | 1 | 2.50 | none |
 | `zr_fill_1` | filler | 1 | 2.50 | none |
 
@@ -57,8 +57,8 @@ and fall at tt at a fanout of four, as `doc/sizing.md` shows.
 
 | Cell | Port | Direction | Layer |
 |---|---|---|---|
-| `zr_inv_4` | A | input | li1, x = 1.15 um |
-| `zr_inv_4` | Y | output | li1, x = 0.69 um and 1.61 um, joined by a met1 strap |
+| `zr_inv_4` | A | input | li1, x = 0.69 um, below the nfet row |
+| `zr_inv_4` | Y | output | li1, x = 0.69 um and 1.61 um, joined by a met1 strap at y = 2.55 um |
 | all | VPWR, VGND | supply | met1 rails |
 | `zr_inv_4`, `zr_fill_1` | VPB, VNB | body | nwell, pwell |
 
