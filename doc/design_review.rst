@@ -126,19 +126,27 @@ Second review
      - A point is masked only if its raw data reaches the planned stop time with no crossing of half the
        supply. Otherwise the run fails. The reader's tests include a truncated raw file.
      - open (transient study); the rule is in the ``brief:study:set_strike`` and ``brief:study:raw_reader``
-       rows
+       rows. A run on the extracted ``zr_inv_4`` chain (nodes n0 and n1, both states, 10 to 150 fC plus
+       300 and 1000 fC, tt and ss, three time steps, 144 runs) never aborted. A deliberately failing
+       current source inside a ``.control`` block stopped ngspice with "Timestep too small" and "tran
+       simulation(s) aborted", yet ngspice exited 0, wrote the raw file up to 102.5 ps, and its measures
+       failed as a masked strike's do. The case therefore holds for any abort.
    * - S3
      - Five runs a search with each search in one ngspice process still cost 10 s a search. Flip-flop
        constraints need 432 searches and the aperture study 128, which takes 2-core CI to about 88 minutes.
      - major
-     - Not fixed yet. The figures are measured below, and the row ``brief:ci:two_cores`` stays open until
-       the flip-flop stages are planned against them.
+     - Not fixed yet. Measured on this machine with one ngspice thread, a start with the kit models takes
+       7.3 s (median of six) and a 2 ns transient of the extracted ``dfxtp_1`` takes 0.45 s at a 1 ps step.
+       With one ngspice process for each search, the 560 searches take 45 minutes on 2 cores and 11 on 8.
+       With all searches of one cell and corner in one process (44 starts), they take 13 minutes on 2
+       cores and 3.4 on 8. The flip-flop stages must be planned that way. The row ``brief:ci:two_cores``
+       stays open until they are built and timed.
      - still open (listed)
 
 Own runs
 --------
 
-The sizing sweep found one more case in the plan while this table was kept.
+The sizing sweep and the runs for the second review found two more cases in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +166,12 @@ The sizing sweep found one more case in the plan while this table was kept.
      - Not built yet. The bench must time tpLH and tpHL on edges that settle, and report the width of the
        200 ps pulse at the output apart, as a masked result where it dies.
      - ``doc/sizing.md`` (200 ps and 1000 ps sweeps); the rule is in the ``brief:study:set_chain`` row
+   * - P2
+     - ``set_strike`` sweeps 10 to 150 fC. On the extracted ``zr_inv_4`` chain at a fanout of four, no strike
+       in that range on n0 or n1 moves the output past half the supply, at tt or ss. The critical charge
+       found by bisection is 250 to 254 fC at tt and 196 to 214 fC at ss, so every planned point is masked
+       and every z(k) of the aperture report is zero.
+     - major
+     - Not built yet. Masked points stay results, and the critical charge of each node and state is
+       searched past 150 fC, so the study reports how far the chain is from an upset.
+     - the run above (n1, ``tran 0.1p 1n``); the rule is in the ``brief:study:set_strike`` row

@@ -1,0 +1,854 @@
+# Inverter P/N sizing sweep
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spec.tcl]
+
+# Fix the cell geometry along the channel, um
+set diffusion {0.135 2.165}
+set gate_centres {0.475 0.905 1.395 1.825}
+set gate_length 0.15
+set nfet_width 0.65
+set ports {A VGND VNB VPB VPWR Y}
+
+# Fix the width sweep, um
+set sweep_first 1.00
+set sweep_last 2.30
+set coarse_step 0.05
+set fine_step 0.005
+set fine_span 0.03
+
+# Fix the stimulus, ps
+set delay_ps 100
+set edge_ps 20
+set step_ps 1
+set stage_allowance_ps 200
+
+# Keep the running decks and their failed measures
+set channels {}
+set failures {}
+
+# Stop the running decks and report
+proc fail {message} {
+    foreach channel [dict keys $::channels] {
+        catch {exec kill {*}[pid $channel]}
+    }
+    puts stderr "sweep: $message"
+    exit 1
+}
+
+# Format a number for a deck
+proc number {value} {
+    return [format %.6g $value]
+}
+
+# Show the options
+proc usage {} {
+    fail "usage: tclsh sizing/sweep.tcl ?-netlist FILE? ?-scale k1,k2,...? ?-run NAME? ?-out FILE? ?-jobs N? ?-pulse PS?"
+}
+
+# Read the chain and the corners from the specification
+proc read_spec {} {
+    global stages fanout pulse_ps pfet nfet corners typical
+    spec::load
+    set stages [spec::var chain_stages]
+    set fanout [spec::var chain_fanout]
+    set pulse_ps [spec::var chain_pulse_ps]
+    set pfet [spec::var pfet]
+    set nfet [spec::var nfet]
+    set corners [spec::corners]
+    set typical [dict get [spec::corner tt] name]
+}
+
+# Empty the run folder and keep ngspice on one thread
+proc prepare_run_dir {path} {
+    global env
+    file delete -force $path
+    file mkdir $path
+    set init [open [file join $path .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $init
+    set env(OMP_NUM_THREADS) 1
+}
+
+# Measure the diffusion regions
+proc region_lengths {} {
+    global diffusion gate_centres gate_length
+    set edges [list [lindex $diffusion 0]]
+    foreach centre $gate_centres {
+        lappend edges [expr {$centre - $gate_length / 2.0}] [expr {$centre + $gate_length / 2.0}]
+    }
+    lappend edges [lindex $diffusion 1]
+    set lengths {}
+    foreach {left right} $edges {
+        lappend lengths [expr {$right - $left}]
+    }
+    return $lengths
+}
+
+# Share a region among its fingers
+proc terminal {length share width} {
+    if {[string is double -strict $width]} {
+        return [list [number [expr {$length / $share * $width}]] \
+            [number [expr {2.0 * ($length + $width) / $share}]]]
+    }
+    set factor [number [expr {2.0 / $share}]]
+    set perimeter [expr {$factor == 1 ? "[number $length]+$width" : "$factor*([number $length]+$width)"}]
+    return [list "{[number [expr {$length / $share}]]*$width}" "{$perimeter}"]
+}
+
+# Write one device line per finger
+proc finger_lines {prefix model rail bulk width} {
+    global gate_length
+    set lengths [region_lengths]
+    set last [expr {[llength $lengths] - 1}]
+    set lines {}
+    for {set finger 0} {$finger < $last} {incr finger} {
+        foreach region [list $finger [expr {$finger + 1}]] {
+            set share [expr {$region == 0 || $region == $last ? 1 : 2}]
+            set kind [expr {$region % 2 ? "drain" : "source"}]
+            set $kind [terminal [lindex $lengths $region] $share $width]
+        }
+        set size [expr {[string is double -strict $width] ? [number $width] : "{$width}"}]
+        lappend lines [format "XM%s%d Y A %s %s %s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
+            $prefix [expr {$finger + 1}] $rail $bulk $model $size [number $gate_length] \
+            [lindex $drain 0] [lindex $source 0] [lindex $drain 1] [lindex $source 1]]
+    }
+    return $lines
+}
+
+# Write the schematic cell
+proc write_schematic {path} {
+    global pfet nfet nfet_width ports
+    set channel [open $path w]
+    puts $channel "* zr_inv_4 schematic, pfet width per finger set by wp"
+    puts $channel ".subckt zr_inv_4 $ports"
+    puts $channel [join [finger_lines n $nfet VGND VNB $nfet_width] \n]
+    puts $channel [join [finger_lines p $pfet VPWR VPB wp] \n]
+    puts $channel ".ends"
+    close $channel
+}
+
+# Convert a SPICE number with a scale suffix
+proc spice_value {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        return ""
+    }
+    set suffix [string tolower $suffix]
+    foreach {prefix factor} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
+        if {[string match $prefix* $suffix]} {
+            return [expr {$mantissa * $factor}]
+        }
+    }
+    return [expr {double($mantissa)}]
+}
+
+# Read and check a netlist
+proc read_netlist {path} {
+    global pfet nfet ports
+    if {[catch {open $path r} channel]} {
+        fail "cannot read netlist $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines
+    set lines {}
+    foreach line [split [string map {\r {}} $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> tail] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $tail"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # Find the cell
+    set header -1
+    set footer -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {$header < 0 && [regexp -nocase {^\s*\.subckt\s+zr_inv_4\s+(.*)$} $line -> rest]} {
+            set header $index
+            set order {}
+            foreach token $rest {
+                if {[string first = $token] < 0} {
+                    lappend order [string toupper $token]
+                }
+            }
+        } elseif {$header >= 0 && [regexp -nocase {^\s*\.ends\M} $line]} {
+            set footer $index
+            break
+        }
+    }
+    if {$header < 0} {
+        fail "$path: no .subckt zr_inv_4 header"
+    }
+    if {$footer < 0} {
+        fail "$path: zr_inv_4 has no .ends"
+    }
+    if {[lsort $order] ne [lsort $ports]} {
+        fail "$path: zr_inv_4 ports are '$order', expected $ports in some order"
+    }
+
+    # Find the devices
+    set devices {}
+    for {set index [expr {$header + 1}]} {$index < $footer} {incr index} {
+        set tokens [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {![string match -nocase x* [lindex $tokens 0]]} {
+            continue
+        }
+        set kind ""
+        foreach model [list $pfet $nfet] type {pfet nfet} {
+            if {[lsearch -exact -nocase $tokens $model] > 0} {
+                set kind $type
+            }
+        }
+        if {$kind eq ""} {
+            continue
+        }
+        set width ""
+        foreach token $tokens {
+            if {[regexp -nocase {^w=(.*)$} $token -> value]} {
+                set width [spice_value $value]
+            }
+        }
+        if {$width eq ""} {
+            fail "$path: cannot parse the width of [lindex $tokens 0]"
+        }
+        if {$width < 0.1 || $width > 100} {
+            fail "$path: [lindex $tokens 0] has w=$width, expected microns since the kit models set scale=1u"
+        }
+        dict lappend devices $kind [list $index [lindex $tokens 0] $width]
+    }
+    foreach type {pfet nfet} model [list $pfet $nfet] {
+        if {![dict exists $devices $type]} {
+            fail "$path: no $model device in zr_inv_4"
+        }
+    }
+    return [dict create lines $lines order $order devices $devices]
+}
+
+# Write a scaled copy
+proc write_scaled {cell scale path} {
+    set lines [dict get $cell lines]
+    foreach device [dict get $cell devices pfet] {
+        lassign $device index name width
+        set tokens {}
+
+        # Grow pd and ps by both new edges of a whole region. A terminal shared
+        # by two fingers gets both edges as well, so its perimeter comes out high.
+        foreach token [regexp -all -inline {\S+} [lindex $lines $index]] {
+            if {[regexp -nocase {^(w|ad|as|pd|ps)=(.*)$} $token -> key text]} {
+                set value [spice_value $text]
+                if {$value eq ""} {
+                    fail "cannot parse $token on $name"
+                }
+                switch -- [string tolower $key] {
+                    w - ad - as {set value [expr {$value * $scale}]}
+                    pd - ps {set value [expr {$value + 2.0 * $width * ($scale - 1)}]}
+                }
+                set token $key=[number $value]
+            }
+            lappend tokens $token
+        }
+        lset lines $index [join $tokens]
+    }
+    set channel [open $path w]
+    foreach line $lines {
+        if {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            puts $channel $line
+        }
+    }
+    close $channel
+}
+
+# Write one cell copy per scale factor and one deck per copy and corner
+proc netlist_jobs {netlist cell scales} {
+    global run_dir corners pfet
+    set order [dict get $cell order]
+    set pfets [dict get $cell devices pfet]
+    set probe "@m.xstage1.[string tolower [lindex $pfets 0 1]].m$pfet\[w\]"
+    set first_width [lindex $pfets 0 2]
+
+    # Copy the cell as it is when no factor is given
+    set copies {}
+    if {![llength $scales]} {
+        set copy [file join $run_dir zr_inv_4.spice]
+        file copy -force $netlist $copy
+        dict set copies 1 $copy
+    }
+    foreach scale $scales {
+        set copy [file join $run_dir zr_inv_4_k$scale.spice]
+        write_scaled $cell $scale $copy
+        dict set copies $scale $copy
+    }
+
+    # Write a deck per copy and corner
+    set list {}
+    dict for {scale copy} $copies {
+        foreach corner $corners {
+            set deck [dict get $corner name]_k$scale
+            write_deck $deck $corner $copy $order $scale $probe
+            lappend list [dict create deck $deck widths [dict create [point $scale] [expr {$scale * $first_width}]] \
+                half [expr {[dict get $corner vdd] / 2.0}]]
+        }
+    }
+    return [list $copies $list]
+}
+
+# Connect one cell instance
+proc instance {name input output order} {
+    set nets [dict create A $input Y $output VGND 0 VNB 0 VPB vpwr VPWR vpwr]
+    set line X$name
+    foreach port $order {
+        append line " " [dict get $nets $port]
+    }
+    return "$line zr_inv_4"
+}
+
+# Write the chain with its fanout loads
+proc bench_lines {order} {
+    global stages fanout
+    set lines [list [instance driver in n0 $order]]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend lines [instance stage$stage n[expr {$stage - 1}] n$stage $order]
+    }
+    for {set node 0} {$node <= $stages} {incr node} {
+        set first [expr {$node == $stages ? 0 : 1}]
+        for {set load $first} {$load < $fanout} {incr load} {
+            lappend lines [instance load${node}_$load n$node open${node}_$load $order]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Time every stage and the output pulse
+proc measure_lines {vdd probe} {
+    global stages
+    set half [number [expr {$vdd / 2.0}]]
+    set lines {}
+    set result "RESULT sweep=\$point wdev=\$&wdev"
+    for {set node 0} {$node <= $stages} {incr node} {
+        set extreme [expr {$node % 2 ? "max" : "min"}]
+        lappend lines "  meas tran peak$node $extreme v(n$node)"
+        append result " peak$node=\$&peak$node"
+    }
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set input v(n[expr {$stage - 1}])
+        lappend lines "  meas tran tplh$stage trig $input val=$half fall=1 targ v(n$stage) val=$half rise=1"
+        lappend lines "  meas tran tphl$stage trig $input val=$half rise=1 targ v(n$stage) val=$half fall=1"
+        append result " tplh$stage=\$&tplh$stage tphl$stage=\$&tphl$stage"
+    }
+    lassign [expr {$stages % 2 ? {rise fall} : {fall rise}}] leading trailing
+    lappend lines "  meas tran pulse trig v(n$stages) val=$half $leading=1 targ v(n$stages) val=$half $trailing=1"
+    lappend lines "  let wdev = $probe"
+    append result " pulse=\$&pulse"
+    return [list [join $lines \n] $result]
+}
+
+# Write one deck
+proc write_deck {name corner cell order widths probe} {
+    global root run_dir models delay_ps edge_ps step_ps stage_allowance_ps pulse_ps stages
+    set vdd [dict get $corner vdd]
+    lassign [measure_lines $vdd $probe] measures result
+    set stop [expr {$delay_ps + 2 * $edge_ps + $pulse_ps + ($stages + 1) * $stage_allowance_ps}]
+    set channel [open [file join $root sizing chain.spice.in] r]
+    set template [read $channel]
+    close $channel
+
+    # Shorten the flat top by one edge so that the pulse is pulse_ps wide at 50 %
+    set deck [string map [list \
+        @CORNER@ [dict get $corner name] @MODELS@ $models @PROCESS@ [dict get $corner process] \
+        @CELL@ [file tail $cell] @WP@ [lindex $widths 0] @TEMP@ [dict get $corner temp] @VDD@ $vdd \
+        @DELAY@ ${delay_ps}p @EDGE@ ${edge_ps}p @FLAT@ [expr {$pulse_ps - $edge_ps}]p \
+        @BENCH@ [bench_lines $order] @WIDTHS@ $widths @STEP@ ${step_ps}p @STOP@ ${stop}p \
+        @MEASURES@ $measures @RESULT@ $result] $template]
+    set channel [open [file join $run_dir $name.spice] w]
+    puts -nonewline $channel $deck
+    close $channel
+}
+
+# Summarize one sweep point
+proc summarize {record} {
+    global stages
+    if {[dict get $record masked] ne ""} {
+        return [dict create masked [dict get $record masked]]
+    }
+    set rise 0.0
+    set fall 0.0
+    set worst -1.0
+    set delays {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set tplh [expr {[dict get $record tplh$stage] * 1e12}]
+        set tphl [expr {[dict get $record tphl$stage] * 1e12}]
+        lappend delays [list $tplh $tphl]
+        set mismatch [expr {100.0 * abs($tplh - $tphl) / (($tplh + $tphl) / 2.0)}]
+        if {$mismatch > $worst} {
+            set worst $mismatch
+            set worst_stage $stage
+        }
+        set rise [expr {$rise + $tplh}]
+        set fall [expr {$fall + $tphl}]
+    }
+    return [dict create masked "" tplh [expr {$rise / $stages}] tphl [expr {$fall / $stages}] \
+        mismatch $worst stage $worst_stage pulse [expr {[dict get $record pulse] * 1e12}] delays $delays]
+}
+
+# Find the first masked node
+proc masked_node {record half} {
+    global stages
+    for {set node 0} {$node <= $stages} {incr node} {
+        set peak [dict get $record peak$node]
+        if {$node % 2 ? $peak < $half : $peak > $half} {
+            return $node
+        }
+    }
+    return ""
+}
+
+# List measures lost to masking
+proc masked_measures {masked} {
+    global stages
+    if {$masked eq ""} {
+        return {}
+    }
+    set names {pulse}
+    for {set stage [expr {max(1, $masked)}]} {$stage <= $stages} {incr stage} {
+        lappend names tplh$stage tphl$stage
+    }
+    return $names
+}
+
+# Accept a finite decimal number
+proc is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Parse one RESULT line
+proc parse_result {deck job line failures} {
+    global stages
+    set record {}
+    foreach token [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {![regexp {^(\w+)=(.*)$} $token -> key value]} {
+            fail "$deck.spice: garbled token '$token' in the result line"
+        }
+        dict set record $key $value
+    }
+
+    # Expect every measure on the line
+    set keys {sweep wdev}
+    for {set node 0} {$node <= $stages} {incr node} {
+        lappend keys peak$node
+    }
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend keys tplh$stage tphl$stage
+    }
+    lappend keys pulse
+    foreach key $keys {
+        if {![dict exists $record $key]} {
+            fail "$deck.spice: no $key in the result line"
+        }
+    }
+
+    # Check the widths and the peaks
+    foreach key [dict keys $record] {
+        if {![regexp {^(tplh|tphl|pulse)} $key] && ![is_number [dict get $record $key]]} {
+            fail "$deck.spice: cannot parse $key='[dict get $record $key]'"
+        }
+    }
+
+    # Accept an empty measure only past a node the pulse never crossed,
+    # since a masked pulse has no edges to time.
+    set masked [masked_node $record [dict get $job half]]
+    set allowed [masked_measures $masked]
+    foreach name $failures {
+        if {$name ni $allowed} {
+            fail "$deck.spice: measure $name failed at [dict get $record sweep]"
+        }
+    }
+    dict for {key value} $record {
+        if {![is_number $value] && $key ni $allowed} {
+            fail "$deck.spice: cannot parse $key='$value'"
+        }
+    }
+    dict set record masked $masked
+    return $record
+}
+
+# Read ngspice output
+proc collect {channel} {
+    set job [dict get $::channels $channel]
+    set deck [dict get $job deck]
+    while {[gets $channel line] >= 0} {
+        puts [dict get $job log] $line
+        if {[regexp -nocase {^\s*error|failed} $line]} {
+            if {![regexp -nocase {(?:measure\s+|&|meas\s+tran\s+)([a-z0-9_]+)} $line -> name]} {
+                fail "$deck.spice: $line"
+            }
+            dict lappend ::failures $channel $name
+            continue
+        }
+        if {![string match RESULT* $line]} {
+            continue
+        }
+        set failures [expr {[dict exists $::failures $channel] ? [dict get $::failures $channel] : {}}]
+        dict set ::failures $channel {}
+        set record [parse_result $deck $job $line $failures]
+
+        # Check the width the simulator used
+        set point [point [dict get $record sweep]]
+        if {![dict exists $job widths $point]} {
+            fail "$deck.spice: unexpected sweep point $point"
+        }
+        set expected [dict get $job widths $point]
+        if {abs([dict get $record wdev] * 1e6 - $expected) > 1e-4 * $expected} {
+            fail "$deck.spice: pfet width is [dict get $record wdev] m, expected $expected um"
+        }
+
+        set summary [summarize $record]
+        dict set ::results $deck $point $summary
+        if {[dict get $summary masked] ne ""} {
+            puts [format "  %-14s %6.3f  pulse masked at n%d" $deck $point [dict get $summary masked]]
+        } else {
+            puts [format "  %-14s %6.3f  tpLH %6.2f ps  tpHL %6.2f ps  worst %5.2f %% (stage %d)  n%d pulse %6.1f ps" \
+                $deck $point [dict get $summary tplh] [dict get $summary tphl] \
+                [dict get $summary mismatch] [dict get $summary stage] $::stages [dict get $summary pulse]]
+        }
+    }
+    if {![eof $channel]} {
+        return
+    }
+    close [dict get $job log]
+    fconfigure $channel -blocking 1
+    dict unset ::channels $channel
+    if {[catch {close $channel} message]} {
+        fail "$deck.spice: ngspice failed: $message"
+    }
+    if {[dict exists $::failures $channel] && [llength [dict get $::failures $channel]]} {
+        fail "$deck.spice: measure [lindex [dict get $::failures $channel] 0] failed after the last sweep point"
+    }
+    set count [expr {[dict exists $::results $deck] ? [dict size [dict get $::results $deck]] : 0}]
+    set wanted [dict size [dict get $job widths]]
+    if {$count != $wanted} {
+        fail "$deck.spice: $count of $wanted sweep points reported"
+    }
+    puts "  $deck.spice done"
+    if {[dict exists $job then]} {
+        uplevel #0 [dict get $job then]
+    }
+    start_next
+}
+
+# Start queued decks up to the job limit
+proc start_next {} {
+    global run_dir jobs
+    while {[dict size $::channels] < $jobs && [llength $::queue]} {
+        set job [lindex $::queue 0]
+        set ::queue [lrange $::queue 1 end]
+        set deck [dict get $job deck]
+        puts "  starting $deck.spice"
+        set channel [open "|ngspice -b $deck.spice 2>@1" r]
+        fconfigure $channel -blocking 0 -buffering line
+        dict set job log [open [file join $run_dir $deck.log] w]
+        dict set ::channels $channel $job
+        fileevent $channel readable [list collect $channel]
+    }
+    if {![dict size $::channels] && ![llength $::queue]} {
+        set ::finished 1
+    }
+}
+
+# Run a list of jobs in the run folder
+proc run_jobs {list} {
+    global run_dir
+    set ::queue $list
+    set here [pwd]
+    cd $run_dir
+    start_next
+    vwait ::finished
+    cd $here
+}
+
+# Name a sweep point
+proc point {value} {
+    return [format %.6g $value]
+}
+
+# Write the decks of one pass
+proc pass_jobs {pass points {then ""}} {
+    global corners cell ports probe typical
+    set widths {}
+    foreach point $points {
+        dict set widths $point $point
+    }
+    set list {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        write_deck ${name}_$pass $corner $cell $ports $points $probe
+        set job [dict create deck ${name}_$pass widths $widths half [expr {[dict get $corner vdd] / 2.0}]]
+        if {$name eq $typical && $then ne ""} {
+            dict set job then $then
+        }
+        lappend list $job
+    }
+    return $list
+}
+
+# Find the best balanced point
+proc least_mismatch {deck points} {
+    set best ""
+    foreach point $points {
+        set summary [dict get $::results $deck $point]
+        if {[dict get $summary masked] ne ""} {
+            continue
+        }
+        if {$best eq "" || [dict get $summary mismatch] < $least} {
+            set best $point
+            set least [dict get $summary mismatch]
+        }
+    }
+    if {$best eq ""} {
+        fail "$deck.spice: the pulse is masked at every sweep point"
+    }
+    return [list $best $least]
+}
+
+# Queue the fine pass around the coarse minimum
+proc refine {} {
+    global typical sweep_first sweep_last fine_span fine_step coarse fine
+    set best [lindex [least_mismatch ${typical}_coarse $coarse] 0]
+    set first [expr {max($sweep_first, $best - $fine_span)}]
+    set last [expr {min($sweep_last, $best + $fine_span)}]
+    set fine [grid $first $last $fine_step]
+    puts "sweep: fine pass, Wp [format %.3f $first] to [format %.3f $last] um in $fine_step um steps"
+    lappend ::queue {*}[pass_jobs fine $fine]
+}
+
+# List grid points
+proc grid {first last step} {
+    set points {}
+    set count [expr {round(($last - $first) / $step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [point [expr {$first + $index * $step}]]
+    }
+    return $points
+}
+
+# Write a Markdown table
+proc table {rows label columns} {
+    global corners
+    set header "| $label |"
+    set rule "|---:|"
+    foreach column $columns {
+        append header " $column |"
+        append rule "---:|"
+    }
+    foreach corner $corners {
+        set name [dict get $corner name]
+        append header " tpLH $name (ps) | tpHL $name (ps) | mismatch $name (%) | n$::stages pulse $name (ps) |"
+        append rule "---:|---:|---:|---:|"
+    }
+    set lines [list $header $rule]
+    foreach key [dict keys $rows] {
+        set row [dict get $rows $key]
+        set line "| [dict get $row label] |"
+        foreach value [dict get $row columns] {
+            append line " $value |"
+        }
+        foreach corner $corners {
+            set summary [dict get $row [dict get $corner name]]
+            if {[dict get $summary masked] ne ""} {
+                append line " n/a | n/a | masked at n[dict get $summary masked] | n/a |"
+                continue
+            }
+            append line [format " %.2f | %.2f | %.2f | %.1f |" [dict get $summary tplh] \
+                [dict get $summary tphl] [dict get $summary mismatch] [dict get $summary pulse]]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Stop here when a test sources the procs
+if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]])} {
+    return
+}
+
+# Work from the project root
+set caller [pwd]
+cd $root
+
+# Read the options
+set options {-netlist "" -scale "" -run "" -out "" -jobs "" -pulse ""}
+if {[llength $argv] % 2} {
+    usage
+}
+foreach {name value} $argv {
+    if {![dict exists $options $name]} {
+        usage
+    }
+    dict set options $name $value
+}
+set netlist [dict get $options -netlist]
+if {$netlist ne ""} {
+    set netlist [file normalize [file join $caller $netlist]]
+}
+set out [dict get $options -out]
+if {$out ne ""} {
+    set out [file normalize [file join $caller $out]]
+}
+set scales {}
+foreach scale [split [dict get $options -scale] ,] {
+    if {![is_number $scale] || $scale <= 0} {
+        fail "bad scale factor '$scale'"
+    }
+    lappend scales $scale
+}
+if {[llength $scales] && $netlist eq ""} {
+    fail "-scale needs -netlist"
+}
+set jobs [dict get $options -jobs]
+if {$jobs eq ""} {
+    set jobs [exec nproc]
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    fail "bad job count '$jobs'"
+}
+set pulse [dict get $options -pulse]
+if {$pulse ne "" && (![is_number $pulse] || $pulse < $edge_ps)} {
+    fail "bad pulse width '$pulse', expected at least $edge_ps ps"
+}
+
+# Read the specification
+if {[catch {read_spec} message]} {
+    fail $message
+}
+
+# Widen the pulse when asked
+set pulse_note ""
+if {$pulse ne "" && $pulse != $pulse_ps} {
+    puts "sweep: input pulse $pulse ps instead of chain_pulse_ps $pulse_ps ps"
+    set pulse_ps $pulse
+    set pulse_note ", $pulse ps pulse"
+}
+
+# Find the kit models
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file isfile $models]} {
+    fail "no model library at $models"
+}
+
+# Prepare the run folder
+set run [dict get $options -run]
+if {$run eq ""} {
+    set run [expr {$netlist eq "" ? "schematic" : [file rootname [file tail $netlist]]}]
+}
+set run_dir [file join $root build sizing $run]
+prepare_run_dir $run_dir
+
+set started [clock milliseconds]
+set results {}
+set report {}
+puts "sweep: run folder build/sizing/$run, $jobs jobs, corners [join [lmap corner $corners {dict get $corner name}] {, }]"
+
+if {$netlist eq ""} {
+    set cell [file join $run_dir zr_inv_4.spice]
+    write_schematic $cell
+    set probe "@m.xstage1.xmp1.m$pfet\[w\]"
+
+    # Sweep coarse, then refine
+    puts "sweep: coarse pass, Wp $sweep_first to $sweep_last um in $coarse_step um steps"
+    set coarse [grid $sweep_first $sweep_last $coarse_step]
+    run_jobs [pass_jobs coarse $coarse refine]
+
+    # Check that tpHL follows the width
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set previous ""
+        set count 0
+        set monotonic 1
+        foreach point $coarse {
+            set summary [dict get $results ${name}_coarse $point]
+            if {[dict get $summary masked] ne ""} {
+                continue
+            }
+            if {$previous ne "" && [dict get $summary tphl] <= $previous} {
+                set monotonic 0
+            }
+            set previous [dict get $summary tphl]
+            incr count
+        }
+        if {$count < 3} {
+            puts "sweep: $name has $count unmasked coarse points, too few to check the tpHL trend"
+        } else {
+            puts "sweep: $name mean tpHL [expr {$monotonic ? "rises steadily" : "does not rise steadily"}] with Wp over $count unmasked coarse points"
+        }
+    }
+
+    # Pick the least worst-stage mismatch at the typical corner
+    lassign [least_mismatch ${typical}_fine $fine] chosen least
+    if {$chosen == $sweep_first || $chosen == $sweep_last} {
+        puts "sweep: warning, the best width sits on the edge of the sweep"
+    }
+
+    # Tabulate both passes
+    foreach {pass points} [list coarse $coarse fine $fine] {
+        set rows {}
+        foreach point $points {
+            set label [format %.3f $point]
+            if {$point == $chosen} {
+                set label "**$label**"
+            }
+            set row [dict create label $label columns [list [format %.3f [expr {$point / $nfet_width}]]]]
+            foreach corner $corners {
+                set name [dict get $corner name]
+                dict set row $name [dict get $results ${name}_$pass $point]
+            }
+            dict set rows $point $row
+        }
+        lappend report "### [string totitle $pass] sweep$pulse_note" "" [table $rows "Wp (um)" {"P/N"}] ""
+    }
+    lappend report "Chosen Wp: $chosen um per finger (P/N [format %.3f [expr {$chosen / $nfet_width}]]),\
+worst-stage mismatch [format %.2f $least] % at $typical."
+} else {
+    set cell [read_netlist $netlist]
+    set pfets [dict get $cell devices pfet]
+    set pfet_total 0.0
+    foreach device $pfets {
+        set pfet_total [expr {$pfet_total + [lindex $device 2]}]
+    }
+    set nfet_total 0.0
+    foreach device [dict get $cell devices nfet] {
+        set nfet_total [expr {$nfet_total + [lindex $device 2]}]
+    }
+    puts "sweep: $netlist has [llength $pfets] pfets and [llength [dict get $cell devices nfet]] nfets, P/N [format %.3f [expr {$pfet_total / $nfet_total}]]"
+
+    # Run every copy at every corner
+    lassign [netlist_jobs $netlist $cell $scales] copies list
+    run_jobs $list
+
+    # Tabulate the scale factors
+    set rows {}
+    dict for {scale copy} $copies {
+        set row [dict create label $scale columns [list [format %.3f [expr {$scale * $pfet_total / [llength $pfets]}]] \
+            [format %.3f [expr {$scale * $pfet_total / $nfet_total}]]]]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            dict set row $name [dict get $results ${name}_k$scale [point $scale]]
+        }
+        dict set rows $scale $row
+    }
+    lappend report "### Extracted netlist [file tail $netlist]$pulse_note" "" [table $rows k {"mean Wp (um)" "P/N"}]
+}
+
+# Report the tables
+set markdown [join $report \n]
+puts "\n$markdown\n"
+if {$out ne ""} {
+    set channel [open $out w]
+    puts $channel $markdown
+    close $channel
+}
+puts [format "sweep: done in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -50,8 +50,10 @@ check reads. It is a locked copy and is never edited here.
 | `zr_tap_1` | ties nwell to VPWR and substrate to VGND | 1 | 2.50 | none |
 | `zr_fill_1` | filler | 1 | 2.50 | none |
 
-The areas are the `CELL.area_um2` figures of `signoff run`. The P/N ratio of `zr_inv_4` is set for equal rise
-and fall at tt at a fanout of four, as `doc/sizing.md` shows.
+The areas are the `CELL.area_um2` figures that `signoff run signoff/zora.toml` printed for this tree. The P/N
+ratio of `zr_inv_4` is set for equal rise and fall at tt at a fanout of four. On the extracted netlist the
+worst chain stage is 4.31% apart at tt with the 200 ps pulse, and 7.41% at ss with a 1000 ps pulse, because
+the 200 ps pulse dies in the chain at ss. `doc/sizing.md` gives the sweeps and the commands that made them.
 
 ### Ports
 
