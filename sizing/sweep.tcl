@@ -474,12 +474,20 @@ proc parse_result {deck job line failures} {
     return $record
 }
 
+# Tell an aborted analysis, which ngspice reports but survives inside a .control loop
+proc aborted {line} {
+    return [regexp -nocase {timestep too small|simulation\(s\) aborted} $line]
+}
+
 # Read ngspice output
 proc collect {channel} {
     set job [dict get $::channels $channel]
     set deck [dict get $job deck]
     while {[gets $channel line] >= 0} {
         puts [dict get $job log] $line
+        if {[aborted $line]} {
+            fail "$deck.spice: $line"
+        }
         if {[regexp -nocase {^\s*error|failed} $line]} {
             if {![regexp -nocase {(?:measure\s+|&|meas\s+tran\s+)([a-z0-9_]+)} $line -> name]} {
                 fail "$deck.spice: $line"

@@ -210,6 +210,14 @@ test sizing-4.7 {measures lost from the masked stage on} -body {
     list [masked_measures 3] [masked_measures 0] [masked_measures ""]
 } -result {{pulse tplh3 tphl3 tplh4 tphl4} {pulse tplh1 tphl1 tplh2 tphl2 tplh3 tphl3 tplh4 tphl4} {}}
 
+# aborted analyses
+test sizing-4.8 {an aborted analysis is told from a masked pulse} -body {
+    list [aborted {doAnalyses: TRAN:  Timestep too small; time = 1.0253e-10, timestep = 1.25e-25: trouble with node "vin#branch"}] \
+        [aborted {tran simulation(s) aborted}] \
+        [aborted {tplh3 = failed}] \
+        [aborted {RESULT sweep=1.835 wdev=1.835e-06}]
+} -result {1 1 0 0}
+
 # netlist reader
 test sizing-5.1 {the extracted cell reads} -body {
     set cell [read_netlist [case zr_inv_4]]

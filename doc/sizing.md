@@ -36,7 +36,7 @@ Without `-netlist` the script writes the schematic cell from the geometry above 
 | `-jobs N` | Run at most N ngspice processes at a time (default `nproc`) |
 | `-pulse PS` | Make the input pulse PS wide at 50 % instead of `chain_pulse_ps` and lengthen the run to match |
 
-The decks, the cell copies and the ngspice logs land in `build/sizing/<run>/`. With a pulse other than `chain_pulse_ps` the table headings name the pulse width. At every sweep point the script reads back the pfet width that ngspice actually used and stops if it differs from the requested one. A failed or missing measure, a garbled result line or a number it cannot parse also stops the run and names the deck. The one exception is a pulse that dies in the chain. When a node's swing stays short of half the supply, the point is reported as masked at that node instead of with delays.
+The decks, the cell copies and the ngspice logs land in `build/sizing/<run>/`. With a pulse other than `chain_pulse_ps` the table headings name the pulse width. At every sweep point the script reads back the pfet width that ngspice actually used and stops if it differs from the requested one. A failed or missing measure, a garbled result line, a number it cannot parse or an aborted analysis (ngspice's "Timestep too small", which it survives inside the sweep loop) also stops the run and names the deck. The one exception is a pulse that dies in the chain. When a node's swing stays short of half the supply, the point is reported as masked at that node instead of with delays.
 
 An extracted netlist must hold `.subckt zr_inv_4` with the six ports in any order, and at least one pfet and one nfet line written as `X... d g s b <model> w=... l=...` with widths in microns. Continuation lines and parasitic capacitors are fine. The script stops if the header, a port, or either device type is missing.
 
