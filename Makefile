@@ -12,18 +12,15 @@ SITE_LEF := build/lef/zr_site.lef
 .PHONY: all tools views signoff signoff-run check test draw commit-views sizing clean
 
 # A failed cell does not stop the others, and signoff always runs, so every cell gets a result
-all: tools
-	@status=0; \
+CHAIN = status=0; \
 	$(STAGE) views $(MAKE) --no-print-directory -k views || status=1; \
-	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1; \
-	exit $$status
+	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1
+
+all: tools
+	@$(CHAIN); exit $$status
 
 test: tools
-	@status=0; \
-	$(STAGE) views $(MAKE) --no-print-directory -k views || status=1; \
-	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1; \
-	$(STAGE) tests $(MAKE) --no-print-directory check || status=1; \
-	exit $$status
+	@$(CHAIN); $(STAGE) tests $(MAKE) --no-print-directory check || status=1; exit $$status
 
 # Install the Debian packages on first use
 tools:
@@ -44,7 +41,7 @@ $(SITE_LEF): tcl/site_lef.tcl tcl/spec.tcl signoff/zora.limits.toml
 
 # Whole sign-off; SIGNOFF OPEN exits 0 while every failure is pending
 signoff: views
-	signoff run signoff/zora.toml
+	@$(MAKE) --no-print-directory signoff-run
 
 signoff-run:
 	signoff run signoff/zora.toml

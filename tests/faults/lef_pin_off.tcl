@@ -8,12 +8,12 @@ close $channel
 
 # Find the first rectangle of PIN A
 set start [string first "PIN A\n" $text]
-if {$start < 0 || ![regexp -start $start -indices {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $text whole]} {
+if {$start < 0 || ![regexp -start $start -indices {RECT [^;]*;} $text whole]} {
     puts stderr "lef_pin_off: no rectangle of pin A in $path"
     exit 1
 }
 lassign $whole first last
-regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} [string range $text $first $last] -> x1 y1 x2 y2
+lassign [string range $text $first $last] keyword x1 y1 x2 y2
 set moved [format "RECT %.3f %s %.3f %s ;" [expr {$x1 - 0.23}] $y1 [expr {$x2 - 0.23}] $y2]
 
 set channel [open $path w]
