@@ -6,14 +6,22 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE := sh scripts/stage.sh
 VIEW_SOURCES := magic/views.tcl tcl/spec.tcl tcl/gds.tcl signoff/zora.limits.toml
 
+CHAR_SOURCES := char/char.tcl char/arcs.tcl tcl/ngspice.tcl tcl/spec.tcl signoff/zora.limits.toml
+
 GDS := $(CELLS:%=build/gds/%.gds)
 SITE_LEF := build/lef/zr_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISED := $(CELLS:%=build/char/%/done)
+LIB_STAMP := build/lib/done
+VERILOG_STAMP := build/verilog/done
 
-.PHONY: all tools views signoff signoff-run check test draw commit-views sizing clean
+.PHONY: all tools views extract char lib verilog signoff signoff-run check test draw commit-views sizing clean
 
 # A failed cell does not stop the others, and signoff always runs, so every cell gets a result
 CHAIN = status=0; \
 	$(STAGE) views $(MAKE) --no-print-directory -k views || status=1; \
+	$(STAGE) extract $(MAKE) --no-print-directory -k extract || status=1; \
+	$(STAGE) char $(MAKE) --no-print-directory -k verilog || status=1; \
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1
 
 all: tools
@@ -39,8 +47,34 @@ build/gds/%.gds: cells/$$*/$$*.mag $(VIEW_SOURCES)
 $(SITE_LEF): tcl/site_lef.tcl tcl/spec.tcl signoff/zora.limits.toml
 	tclsh tcl/site_lef.tcl $@
 
+# Netlists that signoff re-simulates, and that char/ characterises
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	signoff extract signoff/zora.toml $*
+
+# Characterise each cell at every corner; the cells run one after another and each uses every core
+char: $(CHARACTERISED)
+
+build/char/%/done: build/extracted/%.spice build/lef/%.lef cells/$$*/$$*.char $(CHAR_SOURCES)
+	tclsh char/char.tcl $*
+	@touch $@
+
+# Liberty a corner, then the Verilog models from the typical one
+lib: $(LIB_STAMP)
+
+$(LIB_STAMP): $(CHARACTERISED) char/liberty.tcl signoff/zora.toml
+	tclsh char/liberty.tcl
+	@touch $@
+
+verilog: $(VERILOG_STAMP)
+
+$(VERILOG_STAMP): $(LIB_STAMP) char/verilog.tcl tcl/liberty.tcl
+	tclsh char/verilog.tcl
+	@touch $@
+
 # Whole sign-off; SIGNOFF OPEN exits 0 while every failure is pending
-signoff: views
+signoff: views verilog
 	@$(MAKE) --no-print-directory signoff-run
 
 signoff-run:
@@ -59,9 +93,11 @@ draw:
 	done
 
 # Copy the rebuilt views over the committed ones
-commit-views: views
-	mkdir -p lef
+commit-views: views verilog
+	mkdir -p lef lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
 # P/N sizing sweep of zr_inv_4
 sizing:

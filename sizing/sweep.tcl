@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spec.tcl]
+source [file join $root tcl ngspice.tcl]
 
 # Fix the cell geometry along the channel, um
 set diffusion {0.135 2.165}
@@ -23,15 +24,8 @@ set edge_ps 20
 set step_ps 1
 set stage_allowance_ps 200
 
-# Keep the running decks and their failed measures
-set channels {}
-set failures {}
-
-# Stop the running decks and report
+# Report and stop
 proc fail {message} {
-    foreach channel [dict keys $::channels] {
-        catch {exec kill {*}[pid $channel]}
-    }
     puts stderr "sweep: $message"
     exit 1
 }
@@ -57,17 +51,6 @@ proc read_spec {} {
     set nfet [spec::var nfet]
     set corners [spec::corners]
     set typical [dict get [spec::corner tt] name]
-}
-
-# Empty the run folder and keep ngspice on one thread
-proc prepare_run_dir {path} {
-    global env
-    file delete -force $path
-    file mkdir $path
-    set init [open [file join $path .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $init
-    set env(OMP_NUM_THREADS) 1
 }
 
 # Measure the diffusion regions
@@ -288,8 +271,8 @@ proc netlist_jobs {netlist cell scales} {
         foreach corner $corners {
             set deck [dict get $corner name]_k$scale
             write_deck $deck $corner $copy $order $scale $probe
-            lappend list [dict create deck $deck widths [dict create [point $scale] [expr {$scale * $first_width}]] \
-                half [expr {[dict get $corner vdd] / 2.0}]]
+            lappend list [sweep_job $deck [dict create [point $scale] [expr {$scale * $first_width}]] \
+                [expr {[dict get $corner vdd] / 2.0}]]
         }
     }
     return [list $copies $list]
@@ -418,21 +401,11 @@ proc masked_measures {masked} {
     return $names
 }
 
-# Accept a finite decimal number
-proc is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
-# Parse one RESULT line
-proc parse_result {deck job line failures} {
+# Check one sweep point, then keep and print its summary
+proc check_point {job record failures} {
     global stages
-    set record {}
-    foreach token [lrange [regexp -all -inline {\S+} $line] 1 end] {
-        if {![regexp {^(\w+)=(.*)$} $token -> key value]} {
-            fail "$deck.spice: garbled token '$token' in the result line"
-        }
-        dict set record $key $value
-    }
+    set deck [dict get $job deck]
+    set name [file rootname $deck]
 
     # Expect every measure on the line
     set keys {sweep wdev}
@@ -445,14 +418,14 @@ proc parse_result {deck job line failures} {
     lappend keys pulse
     foreach key $keys {
         if {![dict exists $record $key]} {
-            fail "$deck.spice: no $key in the result line"
+            error "$deck: no $key in the result line"
         }
     }
 
     # Check the widths and the peaks
     foreach key [dict keys $record] {
-        if {![regexp {^(tplh|tphl|pulse)} $key] && ![is_number [dict get $record $key]]} {
-            fail "$deck.spice: cannot parse $key='[dict get $record $key]'"
+        if {![regexp {^(tplh|tphl|pulse)} $key] && ![ngspice::is_number [dict get $record $key]]} {
+            error "$deck: cannot parse $key='[dict get $record $key]'"
         }
     }
 
@@ -460,120 +433,47 @@ proc parse_result {deck job line failures} {
     # since a masked pulse has no edges to time.
     set masked [masked_node $record [dict get $job half]]
     set allowed [masked_measures $masked]
-    foreach name $failures {
-        if {$name ni $allowed} {
-            fail "$deck.spice: measure $name failed at [dict get $record sweep]"
+    foreach measure $failures {
+        if {$measure ni $allowed} {
+            error "$deck: measure $measure failed at [dict get $record sweep]"
         }
     }
     dict for {key value} $record {
-        if {![is_number $value] && $key ni $allowed} {
-            fail "$deck.spice: cannot parse $key='$value'"
+        if {![ngspice::is_number $value] && $key ni $allowed} {
+            error "$deck: cannot parse $key='$value'"
         }
     }
     dict set record masked $masked
+
+    # Check the point and the width the simulator used
+    set point [point [dict get $record sweep]]
+    if {![dict exists $job widths $point]} {
+        error "$deck: unexpected sweep point $point"
+    }
+    if {[dict exists $::results $name $point]} {
+        error "$deck: sweep point $point reported twice"
+    }
+    set expected [dict get $job widths $point]
+    if {abs([dict get $record wdev] * 1e6 - $expected) > 1e-4 * $expected} {
+        error "$deck: pfet width is [dict get $record wdev] m, expected $expected um"
+    }
+
+    # Keep and print the summary
+    set summary [summarize $record]
+    dict set ::results $name $point $summary
+    if {[dict get $summary masked] ne ""} {
+        puts [format "  %-14s %6.3f  pulse masked at n%d" $name $point [dict get $summary masked]]
+    } else {
+        puts [format "  %-14s %6.3f  tpLH %6.2f ps  tpHL %6.2f ps  worst %5.2f %% (stage %d)  n%d pulse %6.1f ps" \
+            $name $point [dict get $summary tplh] [dict get $summary tphl] \
+            [dict get $summary mismatch] [dict get $summary stage] $stages [dict get $summary pulse]]
+    }
     return $record
 }
 
-# Tell an aborted analysis, which ngspice reports but survives inside a .control loop
-proc aborted {line} {
-    return [regexp -nocase {timestep too small|simulation\(s\) aborted} $line]
-}
-
-# Read ngspice output
-proc collect {channel} {
-    set job [dict get $::channels $channel]
-    set deck [dict get $job deck]
-    while {[gets $channel line] >= 0} {
-        puts [dict get $job log] $line
-        if {[aborted $line]} {
-            fail "$deck.spice: $line"
-        }
-        if {[regexp -nocase {^\s*error|failed} $line]} {
-            if {![regexp -nocase {(?:measure\s+|&|meas\s+tran\s+)([a-z0-9_]+)} $line -> name]} {
-                fail "$deck.spice: $line"
-            }
-            dict lappend ::failures $channel $name
-            continue
-        }
-        if {![string match RESULT* $line]} {
-            continue
-        }
-        set failures [expr {[dict exists $::failures $channel] ? [dict get $::failures $channel] : {}}]
-        dict set ::failures $channel {}
-        set record [parse_result $deck $job $line $failures]
-
-        # Check the width the simulator used
-        set point [point [dict get $record sweep]]
-        if {![dict exists $job widths $point]} {
-            fail "$deck.spice: unexpected sweep point $point"
-        }
-        set expected [dict get $job widths $point]
-        if {abs([dict get $record wdev] * 1e6 - $expected) > 1e-4 * $expected} {
-            fail "$deck.spice: pfet width is [dict get $record wdev] m, expected $expected um"
-        }
-
-        set summary [summarize $record]
-        dict set ::results $deck $point $summary
-        if {[dict get $summary masked] ne ""} {
-            puts [format "  %-14s %6.3f  pulse masked at n%d" $deck $point [dict get $summary masked]]
-        } else {
-            puts [format "  %-14s %6.3f  tpLH %6.2f ps  tpHL %6.2f ps  worst %5.2f %% (stage %d)  n%d pulse %6.1f ps" \
-                $deck $point [dict get $summary tplh] [dict get $summary tphl] \
-                [dict get $summary mismatch] [dict get $summary stage] $::stages [dict get $summary pulse]]
-        }
-    }
-    if {![eof $channel]} {
-        return
-    }
-    close [dict get $job log]
-    fconfigure $channel -blocking 1
-    dict unset ::channels $channel
-    if {[catch {close $channel} message]} {
-        fail "$deck.spice: ngspice failed: $message"
-    }
-    if {[dict exists $::failures $channel] && [llength [dict get $::failures $channel]]} {
-        fail "$deck.spice: measure [lindex [dict get $::failures $channel] 0] failed after the last sweep point"
-    }
-    set count [expr {[dict exists $::results $deck] ? [dict size [dict get $::results $deck]] : 0}]
-    set wanted [dict size [dict get $job widths]]
-    if {$count != $wanted} {
-        fail "$deck.spice: $count of $wanted sweep points reported"
-    }
-    puts "  $deck.spice done"
-    if {[dict exists $job then]} {
-        uplevel #0 [dict get $job then]
-    }
-    start_next
-}
-
-# Start queued decks up to the job limit
-proc start_next {} {
-    global run_dir jobs
-    while {[dict size $::channels] < $jobs && [llength $::queue]} {
-        set job [lindex $::queue 0]
-        set ::queue [lrange $::queue 1 end]
-        set deck [dict get $job deck]
-        puts "  starting $deck.spice"
-        set channel [open "|ngspice -b $deck.spice 2>@1" r]
-        fconfigure $channel -blocking 0 -buffering line
-        dict set job log [open [file join $run_dir $deck.log] w]
-        dict set ::channels $channel $job
-        fileevent $channel readable [list collect $channel]
-    }
-    if {![dict size $::channels] && ![llength $::queue]} {
-        set ::finished 1
-    }
-}
-
-# Run a list of jobs in the run folder
-proc run_jobs {list} {
-    global run_dir
-    set ::queue $list
-    set here [pwd]
-    cd $run_dir
-    start_next
-    vwait ::finished
-    cd $here
+# Make the job of one deck, which reports one line per sweep point
+proc sweep_job {deck widths half} {
+    return [dict create deck $deck.spice widths $widths half $half check check_point count [dict size $widths]]
 }
 
 # Name a sweep point
@@ -592,7 +492,7 @@ proc pass_jobs {pass points {then ""}} {
     foreach corner $corners {
         set name [dict get $corner name]
         write_deck ${name}_$pass $corner $cell $ports $points $probe
-        set job [dict create deck ${name}_$pass widths $widths half [expr {[dict get $corner vdd] / 2.0}]]
+        set job [sweep_job ${name}_$pass $widths [expr {[dict get $corner vdd] / 2.0}]]
         if {$name eq $typical && $then ne ""} {
             dict set job then $then
         }
@@ -615,7 +515,7 @@ proc least_mismatch {deck points} {
         }
     }
     if {$best eq ""} {
-        fail "$deck.spice: the pulse is masked at every sweep point"
+        error "$deck.spice: the pulse is masked at every sweep point"
     }
     return [list $best $least]
 }
@@ -628,7 +528,9 @@ proc refine {} {
     set last [expr {min($sweep_last, $best + $fine_span)}]
     set fine [grid $first $last $fine_step]
     puts "sweep: fine pass, Wp [format %.3f $first] to [format %.3f $last] um in $fine_step um steps"
-    lappend ::queue {*}[pass_jobs fine $fine]
+    foreach job [pass_jobs fine $fine] {
+        ngspice::add $job
+    }
 }
 
 # List grid points
@@ -706,7 +608,7 @@ if {$out ne ""} {
 }
 set scales {}
 foreach scale [split [dict get $options -scale] ,] {
-    if {![is_number $scale] || $scale <= 0} {
+    if {![ngspice::is_number $scale] || $scale <= 0} {
         fail "bad scale factor '$scale'"
     }
     lappend scales $scale
@@ -715,14 +617,14 @@ if {[llength $scales] && $netlist eq ""} {
     fail "-scale needs -netlist"
 }
 set jobs [dict get $options -jobs]
-if {$jobs eq ""} {
-    set jobs [exec nproc]
+if {$jobs eq "" && [catch {ngspice::cores} jobs]} {
+    fail $jobs
 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
     fail "bad job count '$jobs'"
 }
 set pulse [dict get $options -pulse]
-if {$pulse ne "" && (![is_number $pulse] || $pulse < $edge_ps)} {
+if {$pulse ne "" && (![ngspice::is_number $pulse] || $pulse < $edge_ps)} {
     fail "bad pulse width '$pulse', expected at least $edge_ps ps"
 }
 
@@ -754,7 +656,8 @@ if {$run eq ""} {
     set run [expr {$netlist eq "" ? "schematic" : [file rootname [file tail $netlist]]}]
 }
 set run_dir [file join $root build sizing $run]
-prepare_run_dir $run_dir
+file delete -force $run_dir
+ngspice::prepare $run_dir
 
 set started [clock milliseconds]
 set results {}
@@ -769,7 +672,9 @@ if {$netlist eq ""} {
     # Sweep coarse, then refine
     puts "sweep: coarse pass, Wp $sweep_first to $sweep_last um in $coarse_step um steps"
     set coarse [grid $sweep_first $sweep_last $coarse_step]
-    run_jobs [pass_jobs coarse $coarse refine]
+    if {[catch {ngspice::run $run_dir [pass_jobs coarse $coarse refine] $jobs} message]} {
+        fail $message
+    }
 
     # Check that tpHL follows the width
     foreach corner $corners {
@@ -796,7 +701,10 @@ if {$netlist eq ""} {
     }
 
     # Pick the least worst-stage mismatch at the typical corner
-    lassign [least_mismatch ${typical}_fine $fine] chosen least
+    if {[catch {least_mismatch ${typical}_fine $fine} best]} {
+        fail $best
+    }
+    lassign $best chosen least
     if {$chosen == $sweep_first || $chosen == $sweep_last} {
         puts "sweep: warning, the best width sits on the edge of the sweep"
     }
@@ -835,7 +743,9 @@ worst-stage mismatch [format %.2f $least] % at $typical."
 
     # Run every copy at every corner
     lassign [netlist_jobs $netlist $cell $scales] copies list
-    run_jobs $list
+    if {[catch {ngspice::run $run_dir $list $jobs} message]} {
+        fail $message
+    }
 
     # Tabulate the scale factors
     set rows {}

@@ -9,9 +9,8 @@ read_spec
 set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set scratch [makeDirectory sizing_scratch]
 
-# Raise an error where the sweep would exit, and let a waiting run return
+# Raise an error where the sweep would exit
 proc fail {message} {
-    set ::finished 1
     return -code error "sweep: $message"
 }
 
@@ -41,9 +40,11 @@ proc result_line {record} {
     return $line
 }
 
-# Parse a line as the tt deck would
+# Read a line as the runner does for the tt deck at Wp 1.835 um
 proc parse {line {failures {}} {half 0.9}} {
-    parse_result tt_k1 [dict create deck tt_k1 half $half] $line $failures
+    set ::results {}
+    set record [ngspice::parse_line tt_k1.spice $line]
+    check_point [sweep_job tt_k1 {1 1.835} $half] $record $failures
 }
 
 # Build a record from per-stage delays in ps
@@ -89,18 +90,18 @@ test sizing-1.1 {a clean line parses unmasked} -body {
 
 test sizing-1.2 {a garbled line fails with the deck name} -body {
     parse [string map {peak2= {peak2 }} [result_line [good_record]]]
-} -returnCodes error -match glob -result {sweep: tt_k1.spice: *peak2*}
+} -returnCodes error -match glob -result {tt_k1.spice: *peak2*}
 
 test sizing-1.3 {a line cut short after stage 2 fails with the deck name} -body {
     set line [result_line [good_record]]
     parse [string range $line 0 [expr {[string first " tplh3=" $line] - 1}]]
-} -returnCodes error -match glob -result {sweep: tt_k1.spice: *tplh3*}
+} -returnCodes error -match glob -result {tt_k1.spice: *tplh3*}
 
 test sizing-1.4 {a failed measure with every node switching fails} -body {
     set record [good_record]
     dict set record tplh2 ""
     parse [result_line $record] {tplh2}
-} -returnCodes error -result {sweep: tt_k1.spice: measure tplh2 failed at 1}
+} -returnCodes error -result {tt_k1.spice: measure tplh2 failed at 1}
 
 test sizing-1.5 {a failed measure ahead of the masked node fails} -body {
     set record [good_record]
@@ -109,7 +110,7 @@ test sizing-1.5 {a failed measure ahead of the masked node fails} -body {
         dict set record $name ""
     }
     parse [result_line $record] {tplh1 tplh3 tphl3 tplh4 tphl4 pulse}
-} -returnCodes error -result {sweep: tt_k1.spice: measure tplh1 failed at 1}
+} -returnCodes error -result {tt_k1.spice: measure tplh1 failed at 1}
 
 test sizing-1.6 {measures lost past a masked node are accepted} -body {
     set line {RESULT sweep=1.0 wdev=1.835E-06 peak0=0.0206383 peak1=1.211 peak2=1.01293 peak3=0.0136505 peak4=1.59951 tplh1=1.11975E-10 tphl1=8.27369E-11 tplh2= tphl2= tplh3= tphl3= tplh4= tphl4= pulse=}
@@ -121,7 +122,7 @@ test sizing-1.7 {an empty delay without a failure message fails} -body {
     set record [good_record]
     dict set record tphl4 ""
     parse [result_line $record]
-} -returnCodes error -result {sweep: tt_k1.spice: cannot parse tphl4=''}
+} -returnCodes error -result {tt_k1.spice: cannot parse tphl4=''}
 
 test sizing-1.8 {numbers it cannot parse fail} -body {
     set messages {}
@@ -133,11 +134,40 @@ test sizing-1.8 {numbers it cannot parse fail} -body {
     }
     join $messages \n
 } -result [join {
-    {sweep: tt_k1.spice: cannot parse wdev='1.835E-06x'}
-    {sweep: tt_k1.spice: cannot parse tplh3='7.9e-11.2'}
-    {sweep: tt_k1.spice: cannot parse tphl1='nan'}
-    {sweep: tt_k1.spice: cannot parse peak2='inf'}
+    {tt_k1.spice: cannot parse wdev='1.835E-06x'}
+    {tt_k1.spice: cannot parse tplh3='7.9e-11.2'}
+    {tt_k1.spice: cannot parse tphl1='nan'}
+    {tt_k1.spice: cannot parse peak2='inf'}
 } \n]
+
+test sizing-1.9 {a pfet width other than the swept one fails} -body {
+    set record [good_record]
+    dict set record wdev 1.9E-06
+    parse [result_line $record]
+} -returnCodes error -result {tt_k1.spice: pfet width is 1.9E-06 m, expected 1.835 um}
+
+test sizing-1.10 {a point outside the sweep fails} -body {
+    set record [good_record]
+    dict set record sweep 1.05
+    parse [result_line $record]
+} -returnCodes error -result {tt_k1.spice: unexpected sweep point 1.05}
+
+test sizing-1.11 {a point reported twice fails} -body {
+    set line [result_line [good_record]]
+    parse $line
+    check_point [sweep_job tt_k1 {1 1.835} 0.9] [ngspice::parse_line tt_k1.spice $line] {}
+} -returnCodes error -result {tt_k1.spice: sweep point 1 reported twice}
+
+test sizing-1.12 {a deck that reports fewer points than it sweeps fails} -setup {
+    set folder [makeDirectory points $scratch]
+    ngspice::prepare $folder
+    set line [result_line [good_record]]
+    makeFile [join [list "sweep points" "R1 a 0 1k" "I1 0 a 1m" .control op "echo \"$line\"" .endc .end] \n] \
+        tt_k1.spice $folder
+} -body {
+    set ::results {}
+    ngspice::run $folder [list [sweep_job tt_k1 {1 1.835 1.05 1.927} 0.9]] 1
+} -returnCodes error -result {ngspice: tt_k1.spice: 1 of 2 results reported}
 
 # stage summary
 test sizing-2.1 {mismatch is the difference over the mean} -body {
@@ -179,7 +209,7 @@ test sizing-3.3 {a masked point is skipped} -body {
 test sizing-3.4 {every point masked fails with the deck name} -body {
     set ::results {ss_fine {1.83 {masked 3} 1.84 {masked 2}}}
     least_mismatch ss_fine {1.83 1.84}
-} -returnCodes error -result {sweep: ss_fine.spice: the pulse is masked at every sweep point}
+} -returnCodes error -result {ss_fine.spice: the pulse is masked at every sweep point}
 
 # masked node
 test sizing-4.1 {n1 ahead of n4} -body {
@@ -212,10 +242,10 @@ test sizing-4.7 {measures lost from the masked stage on} -body {
 
 # aborted analyses
 test sizing-4.8 {an aborted analysis is told from a masked pulse} -body {
-    list [aborted {doAnalyses: TRAN:  Timestep too small; time = 1.0253e-10, timestep = 1.25e-25: trouble with node "vin#branch"}] \
-        [aborted {tran simulation(s) aborted}] \
-        [aborted {tplh3 = failed}] \
-        [aborted {RESULT sweep=1.835 wdev=1.835e-06}]
+    list [ngspice::aborted {doAnalyses: TRAN:  Timestep too small; time = 1.0253e-10, timestep = 1.25e-25: trouble with node "vin#branch"}] \
+        [ngspice::aborted {tran simulation(s) aborted}] \
+        [ngspice::aborted {tplh3 = failed}] \
+        [ngspice::aborted {RESULT sweep=1.835 wdev=1.835e-06}]
 } -result {1 1 0 0}
 
 # netlist reader
@@ -252,7 +282,7 @@ test sizing-5.7 {a missing file fails} -body {
 # pulse option
 test sizing-6.1 {the default deck keeps the 200 ps pulse} -setup {
     set ::run_dir [file join $scratch decks]
-    prepare_run_dir $::run_dir
+    ngspice::prepare $::run_dir
 } -body {
     write_deck default [spec::corner tt] zr_inv_4.spice $ports 1.835 probe
     set text [viewFile default.spice $::run_dir]
@@ -291,25 +321,18 @@ test sizing-7.1 {stage 1 delays agree with a single-stage deck at tt} -body {
     # Run the chain deck through the sweep's own code
     puts "sizing: chain deck at tt, pulse $::pulse_ps ps"
     set ::run_dir [file join $scratch chain]
-    prepare_run_dir $::run_dir
+    ngspice::prepare $::run_dir
     set ::corners [list $corner]
-    set ::jobs 1
     set ::results {}
     set cell [read_netlist [case zr_inv_4]]
     lassign [netlist_jobs [case zr_inv_4] $cell {}] copies list
-
-    # Give up after two minutes, since a deck that never ends would hang the suite
-    set guard [after 120000 {set ::finished 1}]
-    run_jobs $list
-    after cancel $guard
+    ngspice::run $::run_dir $list 1
     lassign [lindex [dict get $::results tt_k1 1 delays] 0] chain_tplh chain_tphl
 
     # Drive one stage from a loaded driver and write its waveforms
     puts "sizing: single-stage deck at tt"
-    set folder [file join $scratch stage]
-    file mkdir $folder
+    set folder [ngspice::prepare [file join $scratch stage]]
     file copy -force [case zr_inv_4] [file join $folder zr_inv_4.spice]
-    makeFile "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1" .spiceinit $folder
     set lines [list "zr_inv_4 stage at a fanout of four" \
         ".lib \"$models\" [dict get $corner process]" \
         ".include \"zr_inv_4.spice\"" \
@@ -326,13 +349,7 @@ test sizing-7.1 {stage 1 delays agree with a single-stage deck at tt} -body {
     }
     lappend lines .control "set wr_singlescale" "tran 1p 800p 0 1p" "wrdata stage.txt v(a) v(y)" .endc .end
     makeFile [join $lines \n] stage.spice $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b stage.spice 2>@1} log]
-    cd $here
-    if {$status} {
-        error "single-stage deck failed: [lindex [split $log \n] end]"
-    }
+    ngspice::run $folder {{deck stage.spice}} 1
 
     # Time the edges at half the supply
     set times {}

@@ -1,0 +1,780 @@
+# Cell characteriser
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spec.tcl]
+source [file join $root tcl ngspice.tcl]
+source [file join $root char arcs.tcl]
+
+namespace eval char {
+    variable root $::root
+
+    # input transitions, ns, shared by every table
+    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    variable first_load_pf 0.0005
+    variable points 7
+
+    # table point of the Verilog specify delays
+    variable specify_slew 2
+    variable specify_load_pf 0.0158114
+
+    # arc bar, and the count of grid passes
+    variable bar_percent 5.0
+    variable bar_ps 2.0
+    variable passes 3
+
+    # share of the swing for delay and slew
+    variable delay_share 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+
+    # time allowed for the output to settle, and the largest step
+    variable settle_base_ns 0.3
+    variable settle_at_max_load_ns 4.0
+    variable edge_start_ns 0.02
+    variable steps_per_edge 20.0
+    variable step_range_ns {0.0005 0.02}
+
+    # share of the arc bar past which an interval is split
+    variable split_share 0.5
+
+    # fewest points in one deck, so that the ngspice start stays a small share
+    variable least_points 40
+}
+
+# Stop with a message
+proc char::fail {message} {
+    puts stderr "char: $message"
+    exit 1
+}
+
+# Format a number for a deck
+proc char::number {value} {
+    return [format %.6g $value]
+}
+
+# Read the subcircuit ports of an extracted netlist
+proc char::read_ports {path cell} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "char: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set header ""
+    foreach line [split [string map {\r {}} $text] \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $line -> rest]} {
+            set header $rest
+            break
+        }
+    }
+    if {$header eq ""} {
+        error "char: $path has no .subckt $cell"
+    }
+    if {![regexp -nocase "(?n)^\\s*\\.ends" $text]} {
+        error "char: $path has no .ends"
+    }
+    set ports {}
+    foreach token $header {
+        if {[string first = $token] >= 0} {
+            continue
+        }
+        lappend ports $token
+    }
+    return $ports
+}
+
+# Read the cell size from its LEF, um
+proc char::read_area {path cell} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "char: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)\\s*;" $text -> width height]} {
+        error "char: $path has no SIZE for $cell"
+    }
+    return [expr {$width * $height}]
+}
+
+# Describe one cell from its views
+proc char::describe {cell} {
+    variable root
+    set description [arcs::read_char [file join $root cells $cell $cell.char]]
+    set ports [read_ports [file join $root build extracted $cell.spice] $cell]
+    set area [read_area [file join $root build lef $cell.lef] $cell]
+
+    # Sort the ports
+    set outputs [dict get $description outputs]
+    set inputs {}
+    dict for {output function} $outputs {
+        lassign [arcs::expression $function] body pins
+        foreach pin $pins {
+            if {$pin ni $inputs} {
+                lappend inputs $pin
+            }
+        }
+    }
+    set inputs [lsort $inputs]
+    foreach pin [concat $inputs [dict keys $outputs]] {
+        if {$pin ni $ports} {
+            error "char: $cell has no port $pin in build/extracted/$cell.spice"
+        }
+    }
+    foreach port $ports {
+        if {$port ni [concat $inputs [dict keys $outputs] $arcs::supplies]} {
+            error "char: $cell port $port is neither an input, an output nor a supply"
+        }
+    }
+
+    # Find the arcs
+    set list {}
+    dict for {output function} $outputs {
+        lappend list {*}[arcs::arcs $output $function $inputs]
+    }
+    dict set description cell $cell
+    dict set description ports $ports
+    dict set description inputs $inputs
+    dict set description area $area
+    dict set description arcs $list
+    return $description
+}
+
+# Node of a port in a testbench
+proc char::node {port} {
+    switch -- $port {
+        VPWR - VPB {return vpwr}
+        VGND - VNB {return 0}
+        default {return [string tolower $port]}
+    }
+}
+
+# Deck title, models, cell and supplies
+proc char::header {title corner cell ports} {
+    variable root
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "char: PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $models]} {
+        error "char: no model library at $models"
+    }
+    set lines [list $title "" \
+        "* models and cell" \
+        ".lib \"$models\" [dict get $corner process]" \
+        ".include \"[file join $root build extracted $cell.spice]\"" \
+        ".temp [dict get $corner temp]" "" \
+        "* supply" \
+        "Vpwr vpwr 0 [dict get $corner vdd]"]
+    set instance "Xdut"
+    foreach port $ports {
+        append instance " " [node $port]
+    }
+    return [list $lines "$instance $cell"]
+}
+
+# Times of one grid point, ns
+proc char::timing {slew load max_load} {
+    variable settle_base_ns
+    variable settle_at_max_load_ns
+    variable edge_start_ns
+    variable slew_low
+    variable slew_high
+    variable steps_per_edge
+    variable step_range_ns
+    set ramp [expr {$slew / ($slew_high - $slew_low)}]
+    set share [expr {double($load) / $max_load}]
+    set window [expr {2.0 * $ramp + $settle_base_ns + $settle_at_max_load_ns * $share}]
+    set first $edge_start_ns
+    set second [expr {$first + $window}]
+    set stop [expr {$second + $window}]
+
+    # A light load switches fast even under a slow ramp, so the step follows the load too
+    lassign $step_range_ns shortest longest
+    set edge [expr {min($ramp, 0.005 + $share)}]
+    set step [expr {max($shortest, min($longest, $edge / $steps_per_edge))}]
+    return [dict create ramp $ramp first $first second $second stop $stop window $window step $step]
+}
+
+# Write the arc deck of one side state at one corner
+proc char::arc_deck {path description arc side corner points} {
+    variable delay_share
+    variable slew_low
+    variable slew_high
+    set cell [dict get $description cell]
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set vdd [dict get $corner vdd]
+    set half [number [expr {$delay_share * $vdd}]]
+    set low [number [expr {$slew_low * $vdd}]]
+    set high [number [expr {$slew_high * $vdd}]]
+    lassign [header "* $cell $input to $output, side state [arcs::when $side], corner [dict get $corner name]" \
+        $corner $cell [dict get $description ports]] lines instance
+
+    # Drive the input and hold the others
+    lappend lines "Vin [node $input] 0 PULSE(0 $vdd 20p 10p 10p 1n 100n)"
+    dict for {pin value} $side {
+        lappend lines "V$pin [node $pin] 0 [expr {$value ? $vdd : 0}]"
+    }
+    lappend lines "" "* cell and load" $instance "Cload [node $output] 0 1f" ""
+
+    # Output edges follow the input for a positive arc
+    set in [node $input]
+    set out [node $output]
+    set edges [Edges $arc]
+    lappend lines ".control"
+    foreach point $points {
+        lassign $point id slew load
+        set times [timing $slew $load [dict get $description max_load_pf]]
+        set ramp [dict get $times ramp]
+        set first [dict get $times first]
+        set second [dict get $times second]
+        set stop [dict get $times stop]
+        set width [expr {$second - $first - $ramp}]
+        set step [dict get $times step]
+        lappend lines "* point $id, $slew ns, $load pF" \
+            "alter cload [number [expr {$load * 1e-12}]]" \
+            "alter @vin\[pulse\] = \[ 0 $vdd [number $first]n [number $ramp]n [number $ramp]n [number $width]n 1000n \]" \
+            "tran [number [expr {$step / 5.0}]]n [number [expr {$stop + 0.01 * ($stop - $second)}]]n 0 [number $step]n"
+        set result "RESULT point=$id"
+        foreach edge {1 2} direction {rise fall} outgoing $edges from [list $first $second] to [list $second $stop] {
+            set tail [expr {$to - 0.1 * ($to - $from)}]
+            if {$outgoing eq "rise"} {
+                set slew_trigger "trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
+            } else {
+                set slew_trigger "trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
+            }
+            lappend lines \
+                "meas tran delay$edge trig v($in) val=$half $direction=1 targ v($out) val=$half $outgoing=1" \
+                "meas tran slew$edge $slew_trigger" \
+                "meas tran supply$edge integ i(vpwr) from=[number $from]n to=[number $to]n" \
+                "meas tran input$edge integ i(vin) from=[number $from]n to=[number $to]n" \
+                "meas tran leak$edge avg i(vpwr) from=[number $tail]n to=[number $to]n" \
+                "meas tran end$edge find v($out) at=[number $to]n"
+            append result " delay$edge=\$&delay$edge slew$edge=\$&slew$edge supply$edge=\$&supply$edge\
+input$edge=\$&input$edge leak$edge=\$&leak$edge end$edge=\$&end$edge"
+        }
+        lappend lines "echo \"$result\""
+    }
+    lappend lines ".endc" ".end"
+    Write $path $lines
+}
+
+# Output edges for an input rise, then an input fall
+proc char::Edges {arc} {
+    if {[dict get $arc sense] eq "positive_unate"} {
+        return {rise fall}
+    }
+    return {fall rise}
+}
+
+# Write the leakage deck of one cell at one corner
+proc char::leakage_deck {path description corner} {
+    set cell [dict get $description cell]
+    set vdd [dict get $corner vdd]
+    lassign [header "* $cell leakage, corner [dict get $corner name]" $corner $cell [dict get $description ports]] \
+        lines instance
+    foreach pin [dict get $description inputs] {
+        lappend lines "V$pin [node $pin] 0 0"
+    }
+    lappend lines "" "* cell" $instance "" ".control"
+    set index 0
+    foreach state [arcs::states [dict get $description inputs]] {
+        lappend lines "* state [arcs::when $state]"
+        dict for {pin value} $state {
+            lappend lines "alter v[string tolower $pin] dc [expr {$value ? $vdd : 0}]"
+        }
+        lappend lines "op" "let power = -i(vpwr) * $vdd"
+        set result "RESULT state=$index power=\$&power"
+        foreach output [dict keys [dict get $description outputs]] {
+            set name level_[string tolower $output]
+            lappend lines "let $name = v([node $output])"
+            append result " $name=\$&$name"
+        }
+        lappend lines "echo \"$result\""
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    Write $path $lines
+}
+
+proc char::Write {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Base table axes of a cell; the specify load is always a load point
+proc char::axes {description} {
+    variable slews
+    variable first_load_pf
+    variable specify_load_pf
+    variable points
+    set last [dict get $description max_load_pf]
+    if {$last <= $specify_load_pf} {
+        error "char: [dict get $description cell] has max_load_pf $last, at or below the specify load $specify_load_pf pF"
+    }
+    set half [expr {($points + 1) / 2}]
+    set loads [concat [lrange [arcs::series $first_load_pf $specify_load_pf $half] 0 end-1] \
+        [arcs::series $specify_load_pf $last [expr {$points - $half + 1}]]]
+    return [list $slews $loads]
+}
+
+# Name a table point
+proc char::key {slew load} {
+    return [list [number $slew] [number $load]]
+}
+
+# Probe points of AXES: the grid, each interval's midpoint along either axis, and the square centres
+proc char::probes {axes} {
+    lassign $axes slews loads
+    set grid {}
+    set along_slew {}
+    set along_load {}
+    set centres {}
+    set rows [llength $slews]
+    set columns [llength $loads]
+    for {set row 0} {$row < $rows} {incr row} {
+        set slew [lindex $slews $row]
+        set next [expr {$row + 1 < $rows ? [arcs::midpoint $slew [lindex $slews [expr {$row + 1}]]] : ""}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set load [lindex $loads $column]
+            set after [expr {$column + 1 < $columns ? [arcs::midpoint $load [lindex $loads [expr {$column + 1}]]] : ""}]
+            lappend grid [key $slew $load]
+            if {$after ne ""} {
+                lappend along_load [list $row $column [key $slew $after]]
+            }
+            if {$next ne ""} {
+                lappend along_slew [list $row $column [key $next $load]]
+            }
+            if {$next ne "" && $after ne ""} {
+                lappend centres [list $row $column [key $next $after]]
+            }
+        }
+    }
+    return [dict create grid $grid slew $along_slew load $along_load centre $centres]
+}
+
+# List the probe points of AXES that DONE lacks
+proc char::wanted {axes done} {
+    set probes [probes $axes]
+    set points {}
+    foreach key [dict get $probes grid] {
+        if {![dict exists $done $key] && $key ni $points} {
+            lappend points $key
+        }
+    }
+    foreach kind {slew load centre} {
+        foreach item [dict get $probes $kind] {
+            set key [lindex $item 2]
+            if {![dict exists $done $key] && $key ni $points} {
+                lappend points $key
+            }
+        }
+    }
+    return $points
+}
+
+# Check one arc result and turn it into ns, pF and pJ
+proc char::arc_result {job record failures} {
+    set record [ngspice::numbers $job $record $failures]
+    set deck [dict get $job deck]
+    set vdd [dict get $job vdd]
+    set id [dict get $record point]
+    if {![dict exists $job points $id]} {
+        error "$deck: unexpected point $id"
+    }
+    lassign [dict get $job points $id] slew load
+    set window [dict get [timing $slew $load [dict get $job max_load]] window]
+    set where "at $slew ns, $load pF"
+    set result [dict create slew $slew load $load]
+    foreach edge {1 2} outgoing [dict get $job edges] incoming {rise fall} {
+        set level [expr {$outgoing eq "rise" ? $vdd : 0.0}]
+        if {abs([dict get $record end$edge] - $level) > 0.01 * $vdd} {
+            error "$deck: output at [dict get $record end$edge] V, not settled to $level V $where"
+        }
+        set transition [dict get $record slew$edge]
+        if {$transition <= 0} {
+            error "$deck: slew$edge is not positive $where"
+        }
+
+        # Energy from the supply, less leakage and the load's charge
+        set supplied [expr {-[dict get $record supply$edge] * $vdd}]
+        set leaked [expr {-[dict get $record leak$edge] * $vdd * $window * 1e-9}]
+        set energy [expr {$supplied - $leaked}]
+        if {$outgoing eq "rise"} {
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+        }
+
+        # Input charge over the swing
+        set charge [expr {-[dict get $record input$edge]}]
+        if {($incoming eq "rise") != ($charge > 0)} {
+            error "$deck: input charge $charge C has the wrong sign for a $incoming edge $where"
+        }
+        dict set result $outgoing [dict create delay [expr {[dict get $record delay$edge] * 1e9}] \
+            slew [expr {$transition * 1e9}] energy [expr {$energy * 1e12}]]
+        dict set result ${incoming}_capacitance [expr {abs($charge) / $vdd * 1e12}]
+    }
+    return $result
+}
+
+# Check one leakage result
+proc char::leakage_result {job record failures} {
+    set record [ngspice::numbers $job $record $failures]
+    set deck [dict get $job deck]
+    set state [lindex [dict get $job states] [dict get $record state]]
+    set vdd [dict get $job vdd]
+    dict for {output function} [dict get $job outputs] {
+        set level [expr {[arcs::evaluate $function $state] ? $vdd : 0.0}]
+        set name level_[string tolower $output]
+        if {abs([dict get $record $name] - $level) > 0.1 * $vdd} {
+            error "$deck: $output at [dict get $record $name] V in state [arcs::when $state], expected $level V"
+        }
+    }
+    return [dict create state $state power [expr {[dict get $record power] * 1e9}]]
+}
+
+
+# Write the decks of one pass and list their jobs
+proc char::jobs {description folder pass points count} {
+    variable least_points
+    set cell [dict get $description cell]
+    set jobs {}
+
+    # Share the cores among the arcs
+    set decks 0
+    foreach arc [dict get $description arcs] {
+        incr decks [llength [dict get $arc sides]]
+    }
+    set decks [expr {max(1, $decks * [llength [spec::corners]])}]
+    set chunks [expr {max(1, min($count / $decks, ([llength $points] + $least_points - 1) / $least_points))}]
+    foreach corner [spec::corners] {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+
+        # Leakage on the first pass
+        if {$pass == 1} {
+            set deck ${cell}_${name}_leakage.spice
+            leakage_deck [file join $folder $deck] $description $corner
+            set states [arcs::states [dict get $description inputs]]
+            set keys {state power}
+            foreach output [dict keys [dict get $description outputs]] {
+                lappend keys level_[string tolower $output]
+            }
+            lappend jobs [dict create deck $deck check char::leakage_result count [llength $states] \
+                states $states vdd $vdd outputs [dict get $description outputs] corner $name kind leakage keys $keys]
+        }
+        if {![llength $points]} {
+            continue
+        }
+
+        # Decks of each arc and side state, the points in chunks
+        set keys {point}
+        foreach edge {1 2} {
+            lappend keys delay$edge slew$edge supply$edge input$edge leak$edge end$edge
+        }
+        set index 0
+        foreach arc [dict get $description arcs] {
+            foreach side [dict get $arc sides] {
+                # Deal the points out in turn, because the slow ramps sit together
+                for {set chunk 0} {$chunk < $chunks} {incr chunk} {
+                    set numbered {}
+                    set table {}
+                    for {set id $chunk} {$id < [llength $points]} {incr id $chunks} {
+                        lappend numbered [list $id {*}[lindex $points $id]]
+                        dict set table $id [lindex $points $id]
+                    }
+                    if {![llength $numbered]} {
+                        continue
+                    }
+                    set deck ${cell}_${name}_[dict get $arc input]_[dict get $arc output]_${index}_${pass}_$chunk.spice
+                    arc_deck [file join $folder $deck] $description $arc $side $corner $numbered
+                    lappend jobs [dict create deck $deck check char::arc_result count [llength $numbered] \
+                        vdd $vdd points $table edges [Edges $arc] corner $name kind arc arc $arc side $side \
+                        max_load [dict get $description max_load_pf] side_index $index keys $keys]
+                }
+                incr index
+            }
+        }
+    }
+    return $jobs
+}
+
+# Worst miss of interpolation between points, and the intervals past LIMIT
+proc char::misses {axes records limit} {
+    lassign $axes slews loads
+    set probes [probes $axes]
+    set worst 0.0
+    set place ""
+    set split_slews {}
+    set split_loads {}
+    dict for {name set} $records {
+        foreach edge {rise fall} {
+            foreach field {delay slew} {
+                set grid {}
+                foreach slew $slews {
+                    set line {}
+                    foreach load $loads {
+                        lappend line [dict get $set [key $slew $load] $edge $field]
+                    }
+                    lappend grid $line
+                }
+                foreach kind {slew load centre} {
+                    foreach item [dict get $probes $kind] {
+                        lassign $item row column point
+                        lassign $point x y
+                        set truth [dict get $set $point $edge $field]
+                        set guess [arcs::interpolate $slews $loads $grid $x $y]
+                        set miss [Over $guess $truth]
+                        if {$miss > $worst} {
+                            set worst $miss
+                            set place [format "%s %s %s at %.4g ns, %.4g pF: table %.4f, ngspice %.4f ns" \
+                                [join $name] $edge $field $x $y $guess $truth]
+                        }
+                        if {$miss <= $limit} {
+                            continue
+                        }
+
+                        # Split the axis that bends; a centre alone splits both
+                        if {$kind in {slew centre} && $row ni $split_slews} {
+                            lappend split_slews $row
+                        }
+                        if {$kind in {load centre} && $column ni $split_loads} {
+                            lappend split_loads $column
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [list $worst $place $split_slews $split_loads]
+}
+
+# Share of the arc bar that a table value misses by, ns
+proc char::Over {value truth} {
+    variable bar_percent
+    variable bar_ps
+    set error [expr {abs($value - $truth)}]
+    return [expr {min($error / max(abs($truth) * $bar_percent / 100.0, 1e-15), $error / ($bar_ps * 1e-3))}]
+}
+
+# Split the listed slew and load intervals at their midpoints
+proc char::refine {axes rows columns} {
+    lassign $axes slews loads
+    foreach row [lsort -integer -decreasing -unique $rows] {
+        set slews [linsert $slews [expr {$row + 1}] \
+            [arcs::midpoint [lindex $slews $row] [lindex $slews [expr {$row + 1}]]]]
+    }
+    foreach column [lsort -integer -decreasing -unique $columns] {
+        set loads [linsert $loads [expr {$column + 1}] \
+            [arcs::midpoint [lindex $loads $column] [lindex $loads [expr {$column + 1}]]]]
+    }
+    return [list $slews $loads]
+}
+
+# Pick the slowest side state of each arc into tables
+proc char::tables {description axes records corner} {
+    lassign $axes slews loads
+    set entries {}
+    foreach arc [dict get $description arcs] {
+        set entry [dict create input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense]]
+        set sets {}
+        dict for {name set} $records {
+            lassign $name where input output
+            if {$where eq $corner && $input eq [dict get $arc input] && $output eq [dict get $arc output]} {
+                lappend sets $name $set
+            }
+        }
+        if {![llength $sets]} {
+            error "char: no results for [dict get $arc input] to [dict get $arc output] at $corner"
+        }
+        foreach edge {rise fall} {
+            set data {}
+            set energies {}
+            foreach {name set} $sets {
+                set delays {}
+                set transitions {}
+                set energy {}
+                foreach slew $slews {
+                    foreach load $loads {
+                        set point [dict get $set [key $slew $load] $edge]
+                        lappend delays [dict get $point delay]
+                        lappend transitions [dict get $point slew]
+                        lappend energy [dict get $point energy]
+                    }
+                }
+                dict set data [lindex $name end] [list $delays $transitions]
+                lappend energies $energy
+            }
+            lassign [arcs::slowest $data] delays transitions
+
+            # Energy of the most costly side state
+            set energy {}
+            for {set index 0} {$index < [llength $delays]} {incr index} {
+                lappend energy [tcl::mathfunc::max {*}[lmap values $energies {lindex $values $index}]]
+            }
+            dict set entry cell_$edge [Rows $delays [llength $loads]]
+            dict set entry ${edge}_transition [Rows $transitions [llength $loads]]
+            dict set entry ${edge}_power [Rows $energy [llength $loads]]
+        }
+        lappend entries $entry
+    }
+    return $entries
+}
+
+# Pin capacitance at the specify point, largest over arcs and side states
+proc char::capacitance {description records corner} {
+    variable slews
+    variable specify_slew
+    variable specify_load_pf
+    set key [key [lindex $slews $specify_slew] $specify_load_pf]
+    set result {}
+    dict for {name set} $records {
+        lassign $name where input
+        if {$where ne $corner} {
+            continue
+        }
+        foreach edge {rise fall} {
+            set value [dict get $set $key ${edge}_capacitance]
+            if {![dict exists $result $input $edge] || $value > [dict get $result $input $edge]} {
+                dict set result $input $edge $value
+            }
+        }
+    }
+    foreach input [dict get $description inputs] {
+        if {![dict exists $result $input]} {
+            error "char: no capacitance for input $input at $corner"
+        }
+    }
+    return $result
+}
+
+# Split a flat list into rows
+proc char::Rows {values columns} {
+    set rows {}
+    for {set index 0} {$index < [llength $values]} {incr index $columns} {
+        lappend rows [lrange $values $index [expr {$index + $columns - 1}]]
+    }
+    return $rows
+}
+
+# Characterise one cell at every corner
+proc char::cell {cell count} {
+    variable root
+    variable passes
+    variable slews
+    variable specify_slew
+    variable specify_load_pf
+    variable split_share
+    set description [describe $cell]
+    set folder [file join $root build char $cell]
+    file delete -force $folder
+    ngspice::prepare $folder
+    set started [clock milliseconds]
+    puts "char: $cell, [llength [dict get $description arcs]] arcs, $count decks at once"
+
+    # Refine the grid where interpolation misses by more than half the bar
+    set records {}
+    set leakage {}
+    set axes {}
+    set centre {0.0 ""}
+    if {[llength [dict get $description arcs]]} {
+        set axes [axes $description]
+    }
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set done {}
+        dict for {name set} $records {
+            set done [dict merge $done $set]
+        }
+        set points [expr {[llength $axes] ? [wanted $axes $done] : {}}]
+        if {$pass > 1 && ![llength $points]} {
+            break
+        }
+        set jobs [jobs $description $folder $pass $points $count]
+        if {[llength $axes]} {
+            puts "char: $cell pass $pass, [llength [lindex $axes 0]] slews by [llength [lindex $axes 1]] loads,\
+                [llength $points] new points in [llength $jobs] decks"
+        }
+        set results [ngspice::run $folder $jobs $count]
+        foreach job $jobs {
+            set list [dict get $results [dict get $job deck]]
+            if {[dict get $job kind] eq "leakage"} {
+                dict set leakage [dict get $job corner] $list
+                continue
+            }
+            set arc [dict get $job arc]
+            set name [list [dict get $job corner] [dict get $arc input] [dict get $arc output] [dict get $job side_index]]
+            foreach record $list {
+                dict set records $name [key [dict get $record slew] [dict get $record load]] $record
+            }
+        }
+        if {![llength $axes]} {
+            break
+        }
+        set centre [misses $axes $records $split_share]
+        lassign $centre worst place rows columns
+        puts [format "char: %s pass %d, worst miss between points at %.2f of the arc bar (%s), %d slew and %d load intervals to split" \
+            $cell $pass $worst $place [llength $rows] [llength $columns]]
+        if {(![llength $rows] && ![llength $columns]) || $pass == $passes} {
+            break
+        }
+        set axes [refine $axes $rows $columns]
+    }
+    if {[lindex $centre 0] > 1.0} {
+        error "char: $cell misses the arc bar between points after $passes passes: [lindex $centre 1]"
+    }
+
+    # Write one result a corner
+    foreach corner [spec::corners] {
+        set name [dict get $corner name]
+        set result [dict create cell $cell corner $name vdd [dict get $corner vdd] temp [dict get $corner temp] \
+            area [dict get $description area] ports [dict get $description ports] \
+            inputs [dict get $description inputs] outputs [dict get $description outputs] \
+            leakage [dict get $leakage $name] slews {} loads {} arcs {} capacitance {} \
+            specify [list [lindex $slews $specify_slew] $specify_load_pf] centre [lrange $centre 0 1]]
+        if {[llength $axes]} {
+            dict set result slews [lindex $axes 0]
+            dict set result loads [lindex $axes 1]
+            dict set result max_load_pf [dict get $description max_load_pf]
+            dict set result arcs [tables $description $axes $records $name]
+            dict set result capacitance [capacitance $description $records $name]
+        }
+        set channel [open [file join $folder $name.result] w]
+        puts $channel "# $cell at $name, written by char/char.tcl"
+        puts $channel $result
+        close $channel
+    }
+    puts [format "char: %s done in %.0f s" $cell [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Stop here when a test sources the procs
+if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]])} {
+    return
+}
+
+set count ""
+set cells {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    if {$word eq "-jobs"} {
+        incr index
+        set count [lindex $argv $index]
+    } elseif {[string match -* $word]} {
+        char::fail "usage: tclsh char/char.tcl ?-jobs N? CELL ..."
+    } else {
+        lappend cells $word
+    }
+}
+if {![llength $cells]} {
+    char::fail "usage: tclsh char/char.tcl ?-jobs N? CELL ..."
+}
+if {[catch {
+    spec::load
+    if {$count eq ""} {
+        set count [ngspice::cores]
+    }
+    foreach cell $cells {
+        char::cell $cell $count
+    }
+} message]} {
+    char::fail $message
+}
