@@ -165,7 +165,10 @@ proc arcs::slowest {data} {
     if {![llength $names]} {
         error "char: no side state to pick from"
     }
-    set count [llength [lindex [dict get $data [lindex $names 0]] 0]]
+    set count 0
+    foreach name $names {
+        set count [expr {max($count, [llength [lindex [dict get $data $name] 0]])}]
+    }
     set delays {}
     set slews {}
     set picks {}

@@ -59,8 +59,16 @@ proc char::read_ports {path cell} {
     }
     set text [read $channel]
     close $channel
-    set header ""
+    set lines {}
     foreach line [split [string map {\r {}} $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> tail] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $tail"
+        } else {
+            lappend lines $line
+        }
+    }
+    set header ""
+    foreach line $lines {
         if {[regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $line -> rest]} {
             set header $rest
             break
@@ -89,7 +97,13 @@ proc char::read_area {path cell} {
     }
     set text [read $channel]
     close $channel
-    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)\\s*;" $text -> width height]} {
+    set start [string first "MACRO $cell\n" $text]
+    set end [string first "END $cell\n" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "char: $path has no macro $cell"
+    }
+    set body [string range $text $start $end]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $body -> width height]} {
         error "char: $path has no SIZE for $cell"
     }
     return [expr {$width * $height}]

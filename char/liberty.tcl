@@ -35,6 +35,9 @@ proc liberty::read_result {path} {
             error "liberty: $path has no $key"
         }
     }
+    if {[dict size [dict get $body outputs]] && ![dict exists $body max_load_pf]} {
+        error "liberty: $path has no max_load_pf"
+    }
     return $body
 }
 

@@ -14,13 +14,14 @@ proc liberty_reader::read {path} {
     }
     set text [::read $channel]
     close $channel
-    return [parse $text]
+    return [parse $text $path]
 }
 
-# Parse Liberty text; an item is {attribute NAME VALUE}, {complex NAME ARGUMENTS} or {group TYPE ARGUMENTS ITEMS}
-proc liberty_reader::parse {text} {
+# Parse Liberty text from PATH; an item is {attribute NAME VALUE}, {complex NAME ARGUMENTS LINE} or {group TYPE ARGUMENTS ITEMS}
+proc liberty_reader::parse {text {path ""}} {
     variable tokens
     variable position
+    variable file $path
     set tokens [Tokens $text]
     set position 0
     set item [Item]
@@ -35,7 +36,7 @@ proc liberty_reader::parse {text} {
 
 # Split the text into words, strings and marks
 proc liberty_reader::Tokens {text} {
-    set text [string map [list "\\\r\n" " " "\\\n" " " "\r" ""] $text]
+    set text [string map [list "\\\r\n" "\n" "\\\n" "\n" "\r" ""] $text]
     set result {}
     set length [string length $text]
     set index 0
@@ -170,7 +171,7 @@ proc liberty_reader::Item {} {
                 return [list group $name $arguments $items]
             }
             Expect ";"
-            return [list complex $name $arguments]
+            return [list complex $name $arguments [lindex $token 2]]
         }
         default {
             Fail "expected ':' or '(' after $name" [lindex $next 2]
@@ -214,42 +215,55 @@ proc liberty_reader::attribute {group name args} {
 
 # Arguments of a complex attribute of GROUP
 proc liberty_reader::complex {group name} {
+    return [lindex [Complex $group $name] 2]
+}
+
+proc liberty_reader::Complex {group name} {
     foreach item [lindex $group 2] {
         if {[lindex $item 0] eq "complex" && [lindex $item 1] eq $name} {
-            return [lindex $item 2]
+            return $item
         }
     }
     error "liberty: no $name in [lindex $group 0] [lindex $group 1]"
+}
+
+# Name the place of a complex attribute
+proc liberty_reader::Where {item} {
+    variable file
+    set line [lindex $item 3]
+    return [expr {$file eq "" ? "line $line" : "$file:$line"}]
 }
 
 # A table group as {index_1 index_2 rows} of numbers
 proc liberty_reader::table {group} {
     set result {}
     foreach name {index_1 index_2} {
-        set values [Numbers [lindex [complex $group $name] 0] "$name of [lindex $group 0]"]
-        lappend result $values
+        set item [Complex $group $name]
+        lappend result [Numbers [lindex $item 2 0] "$name of [lindex $group 0]" [Where $item]]
     }
     set rows {}
-    foreach text [complex $group values] {
-        set row [Numbers $text "values of [lindex $group 0]"]
+    set values [Complex $group values]
+    set where [Where $values]
+    foreach text [lindex $values 2] {
+        set row [Numbers $text "values of [lindex $group 0]" $where]
         if {[llength $row] != [llength [lindex $result 1]]} {
-            error "liberty: a row of [lindex $group 0] has [llength $row] values for [llength [lindex $result 1]] index_2 points"
+            error "liberty: $where: a row of [lindex $group 0] has [llength $row] values for [llength [lindex $result 1]] index_2 points"
         }
         lappend rows $row
     }
     if {[llength $rows] != [llength [lindex $result 0]]} {
-        error "liberty: [lindex $group 0] has [llength $rows] rows for [llength [lindex $result 0]] index_1 points"
+        error "liberty: $where: [lindex $group 0] has [llength $rows] rows for [llength [lindex $result 0]] index_1 points"
     }
     lappend result $rows
     return $result
 }
 
-proc liberty_reader::Numbers {text what} {
+proc liberty_reader::Numbers {text what where} {
     set values {}
     foreach word [split $text ,] {
         set word [string trim $word]
         if {![string is double -strict $word]} {
-            error "liberty: cannot read '$word' in $what"
+            error "liberty: $where: cannot read '$word' in $what"
         }
         lappend values $word
     }
