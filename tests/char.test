@@ -23,12 +23,12 @@ proc case_lines {name} {
 
 # The RESULT line of point 0 in the real log
 proc logged_line {} {
-    return [lsearch -inline -glob [case_lines arc_point_0.log] RESULT*]
+    return [lsearch -inline -glob [case_lines arc_point_0.out] RESULT*]
 }
 
 # Integration window of point 0 in the real log, s
 proc logged_window {} {
-    set line [lsearch -inline -glob [case_lines arc_point_0.log] supply1*]
+    set line [lsearch -inline -glob [case_lines arc_point_0.out] supply1*]
     if {![regexp {from=\s*(\S+)\s+to=\s*(\S+)} $line -> from to]} {
         error "no window in the supply1 line"
     }
@@ -184,7 +184,7 @@ test char-1.11 {a zero slew fails} -body {
 test char-1.12 {the logged leakage converts to nW} -body {
     set job [leakage_job]
     set results {}
-    foreach line [lsearch -all -inline -glob [case_lines leakage.log] RESULT*] {
+    foreach line [lsearch -all -inline -glob [case_lines leakage.out] RESULT*] {
         set result [char::leakage_result $job [ngspice::parse_line zr_inv_4_tt_leakage.spice $line] {}]
         lappend results [dict get $result state] [format %.6g [dict get $result power]]
     }
