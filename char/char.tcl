@@ -17,7 +17,7 @@ namespace eval char {
     variable specify_slew 2
     variable specify_load_pf 0.0158114
 
-    # arc bar, and the count of grid passes
+    # signoff's arc bar, and the count of grid passes
     variable bar_percent 5.0
     variable bar_ps 2.0
     variable passes 3

@@ -11,7 +11,7 @@ On a fresh machine you need two commands. Each installs the Debian packages it n
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views of every cell and runs `signoff run signoff/zora.toml` |
+| `make` | builds the views of every cell, characterises it, writes Liberty and Verilog, and runs `signoff run signoff/zora.toml` |
 | `make test` | the same, then the own tests (`tclsh tests/all.tcl`); this is the test command that CI runs |
 
 `signoff` is a tool that the project needs. It is installed on the machine and judges what the project
@@ -21,9 +21,11 @@ means that every failed item is listed in `signoff/pending`, which CI prints on 
 The EDA tools (Magic, netgen, ngspice, KLayout, `signoff`) and the PDK come with the machine and are found
 through `PATH` and `PDK_ROOT`. `make` stops with a message if one of them is missing.
 
-Other targets run one step each: `make views`, `make signoff`, `make check` (own tests), `make draw`
-(rewrite the committed layouts from their drawing scripts), `make commit-views` (copy rebuilt LEFs over the
-committed ones) and `make sizing` (the P/N sweep of `zr_inv_4`).
+Other targets run one step each: `make views`, `make extract` (the netlists that `signoff extract`
+writes), `make char` (characterisation), `make lib` (Liberty), `make verilog` (models with specify blocks),
+`make signoff`, `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
+scripts), `make commit-views` (copy the rebuilt LEF, Liberty and Verilog over the committed ones) and
+`make sizing` (the P/N sweep of `zr_inv_4`).
 
 ## Row template
 
@@ -50,7 +52,9 @@ check reads. It is a locked copy and is never edited here.
 | `zr_tap_1` | ties nwell to VPWR and substrate to VGND | 1 | 2.50 | none |
 | `zr_fill_1` | filler | 1 | 2.50 | none |
 
-The areas are the `CELL.area_um2` figures that `signoff run signoff/zora.toml` printed for this tree. The P/N
+The areas are the `CELL.area_um2` figures that `signoff run signoff/zora.toml` printed for this tree.
+At tt, with a 53 ps input transition and a 50 fF load, `zr_inv_4` gives 66.1 ps rising and 70.0 ps falling,
+and its input A is 13.5 fF (`lib/zora_tt_025C_1v80.lib`). The P/N
 ratio of `zr_inv_4` is set for equal rise and fall at tt at a fanout of four. On the extracted netlist the
 worst chain stage is 4.31% apart at tt with the 200 ps pulse, and 7.41% at ss with a 1000 ps pulse, because
 the 200 ps pulse dies in the chain at ss. `doc/sizing.md` gives the sweeps and the commands that made them.
@@ -69,7 +73,8 @@ the 200 ps pulse dies in the chain at ss. `doc/sizing.md` gives the sweeps and t
 ## Layout and views
 
 Each cell has a folder `cells/NAME/` with the layout `NAME.mag`, the schematic `NAME.spice` (written from
-the circuit, never from the layout) and the Verilog model `NAME.v`. The layouts are written by the drawing
+the circuit, never from the layout), the characterisation keys `NAME.char` (output functions and the largest
+table load) and the Verilog model `NAME.v`, which `char/verilog.tcl` generates. The layouts are written by the drawing
 scripts in `magic/draw/`, which place every shape by its coordinates. If you change a layout, change its
 script and run `make draw`. A test holds each `.mag` equal to what its script writes.
 
@@ -90,6 +95,21 @@ of the seam, so that it meets a logic neighbour's implant along edges only.
 
 The committed LEFs in `lef/` must equal the rebuilt ones, which `signoff`'s rebuilt check enforces.
 
+## Characterisation
+
+`char/char.tcl` characterises the netlist that `signoff extract` writes, at both corners, with ngspice decks
+that sweep the table grid inside one process each. Every ngspice run of the project, the sizing sweep
+included, goes through the runner `tcl/ngspice.tcl`.
+
+| File | Content |
+|---|---|
+| `lib/zora_tt_025C_1v80.lib`, `lib/zora_ss_100C_1v60.lib` | NLDM delay, slew and energy tables, pin capacitance, leakage of every input state, area and supply pins |
+| `cells/NAME/NAME.v` | the function and a specify block from the typical Liberty |
+
+The tables start from 7 input transitions by 7 loads and gain points where interpolation between points
+would miss ngspice by more than half of `signoff`'s 5% or 2 ps. `doc/characterisation.md` gives the
+testbenches, the energy definition, the results of `zr_inv_4` and the run times.
+
 ## Sign-off status
 
 The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass for all three cells:
@@ -102,12 +122,19 @@ The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass fo
 | pex | pass |
 | lef | pass |
 | original | pass |
-| logic | pass |
-| lock, rebuilt | pass |
-| faults (LEF pin moved off its shape, LEF SIZE one site wider) | both caught by lef |
+| logic (ngspice against the Verilog and Liberty functions, tt and ss) | pass |
+| liberty (OpenSTA and Yosys read it, views agree, specify delays in range) | pass |
+| arcs (tables, capacitance, leakage and energy simulated again) | pass |
+| spec rows of the tap and fill benches | pass |
+| lock, rebuilt (LEF, Liberty, Verilog) | pass |
+| faults (LEF pin off its shape, LEF SIZE one site wider, tap without its nwell or its substrate contact) | all four caught |
 
-Liberty, arcs, the routed block and the chain rows are open and listed in `signoff/pending`, with every cell,
-study and fault that is not built yet.
+`zr_tap_1` and `zr_fill_1` have no logic, so stated benches stand in for logic and arcs: supply leakage, and
+for the tap the capacitance from VPWR to VGND that only tied wells give. The tap is judged on the view
+writer's extraction, because `signoff`'s own joins the substrate to VGND even without the tap's contact.
+
+The routed block and the chain rows are open and listed in `signoff/pending`, with every cell, study and
+fault that is not built yet.
 
 ## Tests
 
@@ -120,4 +147,5 @@ faults are in `tests/faults/`.
 | File | Content |
 |---|---|
 | `doc/sizing.md` | the P/N sweep of `zr_inv_4` on the schematic and on the extracted netlist |
+| `doc/characterisation.md` | the characteriser, its testbenches, results, accuracy and run times |
 | `doc/design_review.rst` | the findings of the design reviews and what covers each |
