@@ -59,14 +59,7 @@ proc char::read_ports {path cell} {
     }
     set text [read $channel]
     close $channel
-    set lines {}
-    foreach line [split [string map {\r {}} $text] \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> tail] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $tail"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [ngspice::lines $text]
     set header ""
     foreach line $lines {
         if {[regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $line -> rest]} {

@@ -134,15 +134,7 @@ proc read_netlist {path} {
     set text [read $channel]
     close $channel
 
-    # Join continuation lines
-    set lines {}
-    foreach line [split [string map {\r {}} $text] \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> tail] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $tail"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [ngspice::lines $text]
 
     # Find the cell
     set header -1

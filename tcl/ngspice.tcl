@@ -32,6 +32,19 @@ proc ngspice::prepare {path} {
     return $path
 }
 
+# Split netlist text into lines, with continuation lines joined
+proc ngspice::lines {text} {
+    set lines {}
+    foreach line [split [string map {\r {}} $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> tail] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $tail"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Accept a finite decimal number
 proc ngspice::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
