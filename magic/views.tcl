@@ -77,14 +77,16 @@ proc main {} {
     extract do local
     extract all
     ext2spice lvs
+    ext2spice format ngspice
     ext2spice cthresh 0
     ext2spice -o [file join $build ext $cell.spice]
 
-    # Write the layout netlist as CDL for LVS decks
+    # Write the layout netlist in CDL
     ext2spice lvs
+    ext2spice format cdl
     ext2spice cthresh infinite
-    ext2spice format spice3
     ext2spice -o [file join $build cdl $cell.cdl]
+    ext2spice format ngspice
 
     # Write the abstract
     set lef [file join $build lef $cell.lef]

@@ -111,6 +111,72 @@ test views-2.4 {a failed run leaves no old view behind} -body {
     file exists [file join $build gds zr_tall.gds]
 } -result 0
 
+# CDL view
+# Read the lines of a file
+proc file_lines {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+# Match a layout netlist against the schematic with netgen and the kit's setup
+proc netgen_match {layout schematic cell} {
+    set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+    set report [file join $::scratch netgen_$cell.txt]
+    file delete $report
+    if {[catch {
+        exec netgen -batch lvs [list $layout $cell] [list $schematic $cell] $setup $report </dev/null 2>@1
+    } output]} {
+        return "netgen failed: $output"
+    }
+    if {![file exists $report]} {
+        return "netgen wrote no report"
+    }
+    set text [join [file_lines $report] \n]
+    if {[regexp -line {^Netlists match uniquely\.$} $text] && [regexp -line {^Final result: Circuits match uniquely\.$} $text]} {
+        return match
+    }
+    return "no clean match"
+}
+
+set schematic [file join $root cells zr_inv_4 zr_inv_4.spice]
+set cdl [file join $scratch build cdl zr_inv_4.cdl]
+
+test views-3.1 {the CDL starts with Magic's CDL header} -body {
+    lindex [file_lines $cdl] 0
+} -match glob -result {* CDL file created from zr_inv_4.ext*}
+
+test views-3.2 {the CDL has the six ports in the schematic's order} -body {
+    set layout [lsearch -inline -regexp [file_lines $cdl] {^\.subckt }]
+    set source [lsearch -inline -regexp [file_lines $schematic] {^\.subckt }]
+    list [lrange $layout 2 end] [expr {[lrange $layout 2 end] eq [lrange $source 2 end]}]
+} -result {{A VGND VNB VPB VPWR Y} 1}
+
+test views-3.3 {every schematic device is a CDL call with the slash} -body {
+    set counts {}
+    foreach model {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {
+        set source [llength [lsearch -all -regexp [file_lines $schematic] "^X\\S+ .* $model "]]
+        set layout [llength [lsearch -all -regexp [file_lines $cdl] "^X\\S+ \\S+ \\S+ \\S+ \\S+ / $model "]]
+        lappend counts $source $layout
+    }
+    set counts
+} -result {4 4 4 4}
+
+test views-3.4 {netgen matches the CDL with the schematic} -body {
+    netgen_match $cdl $schematic zr_inv_4
+} -result match
+
+test views-3.5 {a CDL with one device missing fails the match} -body {
+    set lines [file_lines $cdl]
+    set index [lsearch -regexp $lines {^X\S+ .* / sky130_fd_pr__pfet_01v8 }]
+    set short [file join $scratch short.cdl]
+    set channel [open $short w]
+    puts $channel [join [lreplace $lines $index $index] \n]
+    close $channel
+    netgen_match $short $schematic zr_inv_4
+} -result {no clean match}
+
 # GDS writer
 # Decode a GDSII eight-byte real
 proc real8_value {bytes} {

@@ -84,7 +84,7 @@ script and run `make draw`. A test holds each `.mag` equal to what its script wr
 |---|---|
 | `build/gds/NAME.gds` | the layout with the template implant profile |
 | `build/lef/NAME.lef` | the abstract, with pins from the port labels and the rest as OBS |
-| `build/cdl/NAME.cdl` | the layout netlist for LVS decks |
+| `build/cdl/NAME.cdl` | the layout netlist in CDL (`ext2spice format cdl`), for LVS decks that read CDL |
 | `build/ext/NAME.spice` | an own extraction with parasitic capacitance |
 
 `tcl/site_lef.tcl` writes `build/lef/zr_site.lef`. Magic ends nsdm and psdm 0.125 um beyond the diffusion,
