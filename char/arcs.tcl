@@ -239,9 +239,3 @@ proc arcs::Interval {axis value} {
     }
     return $last
 }
-
-# Tell whether VALUE misses TRUTH by more than PERCENT and PICOSECONDS, both in ns
-proc arcs::misses {value truth percent picoseconds} {
-    set error [expr {abs($value - $truth)}]
-    return [expr {$error > $picoseconds * 1e-3 && $error > $percent / 100.0 * abs($truth)}]
-}

@@ -86,7 +86,6 @@ proc main {} {
     ext2spice format cdl
     ext2spice cthresh infinite
     ext2spice -o [file join $build cdl $cell.cdl]
-    ext2spice format ngspice
 
     # Write the abstract
     set lef [file join $build lef $cell.lef]

@@ -322,12 +322,6 @@ test char-5.4 {misses of 2.1 and 1.9 ps on 10 ps are over and under the bar} -bo
     list [expr {[char::Over 0.0121 0.01] > 1}] [expr {[char::Over 0.0119 0.01] > 1}]
 } -result {1 0}
 
-test char-5.5 {arcs::misses draws the bar where char::Over does} -body {
-    lmap pair {{0.1051 0.1} {0.1049 0.1} {0.0121 0.01} {0.0119 0.01}} {
-        arcs::misses {*}$pair 5.0 2.0
-    }
-} -result {1 0 1 0}
-
 test char-5.6 {a linear table misses nowhere} -body {
     lassign [char::misses $grid [linear_records {}] 0.5] worst place slews loads
     list [expr {$worst < 1e-6}] $slews $loads
