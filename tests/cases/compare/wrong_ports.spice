@@ -1,0 +1,5 @@
+* zr_inv_4 with its output named X
+.subckt zr_inv_4 A VGND VNB VPB VPWR X
+X0 X A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.835 l=0.15
+X1 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends zr_inv_4
