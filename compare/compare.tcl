@@ -35,9 +35,6 @@ namespace eval compare {
     variable kit_liberty {sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib}
     variable kit_lef {sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef}
 
-    # at most three decks at once, because other runs share the cores
-    variable jobs 3
-
     # Liberty text by path
     variable texts {}
 }
@@ -837,7 +834,7 @@ if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [inf
 }
 
 set usage "usage: tclsh compare/compare.tcl ?-jobs N? ?PAIR ...?"
-set count $compare::jobs
+set count ""
 set names {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
@@ -873,6 +870,9 @@ if {[catch {
     }
     spec::load
     set corners [spec::corners]
+    if {$count eq ""} {
+        set count [ngspice::cores]
+    }
     set outcome [compare::run $names $corners $folder $count]
     set seconds [expr {([clock milliseconds] - $clock) / 1000.0}]
     set command [join [concat [list tclsh compare/compare.tcl] $argv]]

@@ -60,7 +60,7 @@ tclsh compare/compare.tcl ?-jobs N? ?PAIR ...?
 ```
 
 PAIR is a zr cell name from the table above. Without one, the bench runs every pair whose zr cell has a
-folder in `cells/` and prints the others as not run. `-jobs` sets how many decks run at once (default 3).
+folder in `cells/` and prints the others as not run. `-jobs` sets how many decks run at once (default: one a core).
 Before a run you need `make views extract` for the zr netlists and LEFs, and the zr cell in
 `lib/zora_tt_025C_1v80.lib` for the Liberty cross-check. Do not start two runs in one worktree at the same
 time, because both move the kit netlists out of `build/extracted/`.
