@@ -33,6 +33,7 @@ namespace eval char {
     variable edge_start_ns 0.02
     variable steps_per_edge 20.0
     variable step_range_ns {0.0005 0.02}
+    variable retry_step_share 0.8
 
     # share of the arc bar past which an interval is split
     variable split_share 0.5
@@ -204,6 +205,7 @@ proc char::timing {slew load max_load} {
 
 # Write the arc deck of one side state at one corner
 proc char::arc_deck {path description arc side corner points} {
+    variable retry_step_share
     variable delay_share
     variable slew_low
     variable slew_high
@@ -238,10 +240,16 @@ proc char::arc_deck {path description arc side corner points} {
         set stop [dict get $times stop]
         set width [expr {$second - $first - $ramp}]
         set step [dict get $times step]
+        set end [number [expr {$stop + 0.01 * ($stop - $second)}]]
+        set analysis "tran [number [expr {$step / 5.0}]]n ${end}n 0"
         lappend lines "* point $id, $slew ns, $load pF" \
             "alter cload [number [expr {$load * 1e-12}]]" \
             "alter @vin\[pulse\] = \[ 0 $vdd [number $first]n [number $ramp]n [number $ramp]n [number $width]n 1000n \]" \
-            "tran [number [expr {$step / 5.0}]]n [number [expr {$stop + 0.01 * ($stop - $second)}]]n 0 [number $step]n"
+            "$analysis [number $step]n"
+
+        # ngspice now and then gives up at a source corner; a shorter largest step gets past it
+        lappend lines "if time\[length(time) - 1\] < ${end}n * 0.999999" "  echo \"RETRY point=$id\"" \
+            "  $analysis [number [expr {$step * $retry_step_share}]]n" "end"
         set result "RESULT point=$id"
         foreach edge {1 2} direction {rise fall} outgoing $edges from [list $first $second] to [list $second $stop] {
             set tail [expr {$to - 0.1 * ($to - $from)}]

@@ -4,6 +4,7 @@ namespace eval ngspice {
     variable queue {}
     variable running {}
     variable failures {}
+    variable aborts {}
     variable results {}
     variable problem ""
     variable finished 0
@@ -118,6 +119,7 @@ proc ngspice::run {path jobs {count ""}} {
     variable queue
     variable running
     variable failures
+    variable aborts
     variable results
     variable problem
     variable finished
@@ -137,6 +139,7 @@ proc ngspice::run {path jobs {count ""}} {
     set queue {}
     set running {}
     set failures {}
+    set aborts {}
     set results {}
     set problem ""
     set finished 0
@@ -225,14 +228,28 @@ proc ngspice::Collect {channel} {
 proc ngspice::Read {channel} {
     variable running
     variable failures
+    variable aborts
     variable results
     variable problem
     set job [dict get $running $channel]
     set deck [dict get $job deck]
     while {[gets $channel line] >= 0} {
         puts [dict get $job log] $line
+
+        # An abort stands until the deck says that it ran the analysis again
         if {[aborted $line]} {
-            error "$deck: $line"
+            if {![dict exists $aborts $channel]} {
+                dict set aborts $channel $line
+            }
+            continue
+        }
+        if {[regexp {^RETRY(\s|$)} $line]} {
+            if {![dict exists $aborts $channel]} {
+                error "$deck: a retry with no aborted analysis: $line"
+            }
+            dict unset aborts $channel
+            dict set failures $channel {}
+            continue
         }
         set name [failed_measure $deck $line]
         if {$name ne ""} {
@@ -241,6 +258,9 @@ proc ngspice::Read {channel} {
         }
         if {![string match RESULT* $line]} {
             continue
+        }
+        if {[dict exists $aborts $channel]} {
+            error "$deck: [dict get $aborts $channel]"
         }
         set failed [expr {[dict exists $failures $channel] ? [dict get $failures $channel] : {}}]
         dict set failures $channel {}
@@ -254,6 +274,9 @@ proc ngspice::Read {channel} {
     }
 
     # Close the finished deck
+    if {[dict exists $aborts $channel]} {
+        error "$deck: [dict get $aborts $channel]"
+    }
     close [dict get $job log]
     fconfigure $channel -blocking 1
     dict unset running $channel

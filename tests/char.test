@@ -361,6 +361,25 @@ test char-5.12 {the times of point 0 match the real deck} -body {
         [expr {abs([dict get $times window] * 1e-9 - [logged_window]) < 1e-15}]
 } -result {1 1}
 
+test char-5.13 {every point runs again at a shorter largest step after an abort} -body {
+    set path [makeFile {} retry_deck.spice]
+    set description [dict create cell zr_inv_4 ports {A VGND VNB VPB VPWR Y} max_load_pf 0.5]
+    set arc [dict create input A output Y sense negative_unate]
+    set corner [dict create name tt process tt vdd 1.8 temp 25]
+    char::arc_deck $path $description $arc {} $corner {{0 0.01 0.0005} {1 1.5 0.5}}
+    set lines [split [viewFile retry_deck.spice] \n]
+    set found {}
+    foreach index [lsearch -all -regexp $lines {^tran }] {
+        lassign [lrange $lines $index [expr {$index + 4}]] first test echo again close
+        regexp {^tran (\S+ \S+ 0) (\S+)n$} $first -> times step
+        regexp {^  tran (\S+ \S+ 0) (\S+)n$} $again -> times_again step_again
+        regexp {^tran \S+ (\S+)n} $first -> stop
+        lappend found [expr {$times eq $times_again}] [format %.4g [expr {$step_again / $step}]] \
+            [expr {$test eq "if time\[length(time) - 1\] < ${stop}n * 0.999999"}] [string match {  echo "RETRY point=*"} $echo] $close
+    }
+    set found
+} -result {1 0.8 1 1 end 1 0.8 1 1 end}
+
 # ports and area
 test char-6.1 {the extracted netlist gives its ports in order} -body {
     char::read_ports [char_case zr_inv_4.spice] zr_inv_4
