@@ -247,8 +247,9 @@ proc char::arc_deck {path description arc side corner points} {
             "alter @vin\[pulse\] = \[ 0 $vdd [number $first]n [number $ramp]n [number $ramp]n [number $width]n 1000n \]" \
             "$analysis [number $step]n"
 
-        # ngspice now and then gives up at a source corner; a shorter largest step gets past it
-        lappend lines "if time\[length(time) - 1\] < ${end}n * 0.999999" "  echo \"RETRY point=$id\"" \
+        # ngspice now and then gives up at a source corner or at the very end, a hair short of
+        # the stop time, which a complete run meets exactly. A shorter largest step gets past it.
+        lappend lines "if time\[length(time) - 1\] < ${end}n" "  echo \"RETRY point=$id\"" \
             "  $analysis [number [expr {$step * $retry_step_share}]]n" "end"
         set result "RESULT point=$id"
         foreach edge {1 2} direction {rise fall} outgoing $edges from [list $first $second] to [list $second $stop] {

@@ -375,7 +375,7 @@ test char-5.13 {every point runs again at a shorter largest step after an abort}
         regexp {^  tran (\S+ \S+ 0) (\S+)n$} $again -> times_again step_again
         regexp {^tran \S+ (\S+)n} $first -> stop
         lappend found [expr {$times eq $times_again}] [format %.4g [expr {$step_again / $step}]] \
-            [expr {$test eq "if time\[length(time) - 1\] < ${stop}n * 0.999999"}] [string match {  echo "RETRY point=*"} $echo] $close
+            [expr {$test eq "if time\[length(time) - 1\] < ${stop}n"}] [string match {  echo "RETRY point=*"} $echo] $close
     }
     set found
 } -result {1 0.8 1 1 end 1 0.8 1 1 end}
