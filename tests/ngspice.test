@@ -132,7 +132,7 @@ proc retried {name reltol {after {}}} {
         "foreach tolerance 1e-14 1e-3" \
         "  option reltol=\$tolerance" \
         "  tran 1p 10n" \
-        "  if time\[length(time) - 1\] < 10n * 0.999999" \
+        "  if time\[length(time) - 1\] < 10n" \
         "    echo \"RETRY tolerance=\$tolerance\"" \
         "    option reltol=$reltol" \
         "    tran 1p 10n" \
