@@ -204,8 +204,7 @@ proc char::timing {slew load max_load} {
 }
 
 # Write the arc deck of one side state at one corner
-proc char::arc_deck {path description arc side corner points} {
-    variable retry_step_share
+proc char::arc_deck {path description arc side corner points {step_share 1.0}} {
     variable delay_share
     variable slew_low
     variable slew_high
@@ -239,18 +238,11 @@ proc char::arc_deck {path description arc side corner points} {
         set second [dict get $times second]
         set stop [dict get $times stop]
         set width [expr {$second - $first - $ramp}]
-        set step [dict get $times step]
-        set end [number [expr {$stop + 0.01 * ($stop - $second)}]]
-        set analysis "tran [number [expr {$step / 5.0}]]n ${end}n 0"
+        set step [expr {[dict get $times step] * $step_share}]
         lappend lines "* point $id, $slew ns, $load pF" \
             "alter cload [number [expr {$load * 1e-12}]]" \
             "alter @vin\[pulse\] = \[ 0 $vdd [number $first]n [number $ramp]n [number $ramp]n [number $width]n 1000n \]" \
-            "$analysis [number $step]n"
-
-        # ngspice now and then gives up at a source corner or at the very end, a hair short of
-        # the stop time, which a complete run meets exactly. A shorter largest step gets past it.
-        lappend lines "if time\[length(time) - 1\] < ${end}n" "  echo \"RETRY point=$id\"" \
-            "  $analysis [number [expr {$step * $retry_step_share}]]n" "end"
+            "tran [number [expr {$step / 5.0}]]n [number [expr {$stop + 0.01 * ($stop - $second)}]]n 0 [number $step]n"
         set result "RESULT point=$id"
         foreach edge {1 2} direction {rise fall} outgoing $edges from [list $first $second] to [list $second $stop] {
             set tail [expr {$to - 0.1 * ($to - $from)}]
@@ -392,8 +384,17 @@ proc char::wanted {axes done} {
 
 # Check one arc result and turn it into ns, pF and pJ
 proc char::arc_result {job record failures} {
-    set record [ngspice::numbers $job $record $failures]
     set deck [dict get $job deck]
+
+    # Hand an aborted point back to be run again
+    set aborts [lsearch -all -inline -glob $failures "aborted: *"]
+    if {[llength $aborts]} {
+        if {![dict exists $record point] || ![dict exists $job points [dict get $record point]]} {
+            error "$deck: [string range [lindex $aborts 0] 9 end]"
+        }
+        return [dict create point [dict get $record point] aborted [string range [lindex $aborts 0] 9 end]]
+    }
+    set record [ngspice::numbers $job $record $failures]
     set vdd [dict get $job vdd]
     set id [dict get $record point]
     if {![dict exists $job points $id]} {
@@ -513,6 +514,60 @@ proc char::jobs {description folder pass points count} {
         }
     }
     return $jobs
+}
+
+# Run aborted points again at a shorter largest step, which gets ngspice past the
+# source corner where it gave up; a point that aborts twice stops the run
+proc char::again {description folder jobs results count} {
+    variable retry_step_share
+    set again {}
+    foreach job $jobs {
+        set deck [dict get $job deck]
+        if {[dict get $job kind] ne "arc"} {
+            continue
+        }
+        set numbered {}
+        set table {}
+        foreach record [dict get $results $deck] {
+            if {[dict exists $record aborted]} {
+                set id [dict get $record point]
+                puts "char: $deck point $id aborted, run again at [expr {$retry_step_share}] of its step"
+                lappend numbered [list $id {*}[dict get $job points $id]]
+                dict set table $id [dict get $job points $id]
+            }
+        }
+        if {![llength $numbered]} {
+            continue
+        }
+        set name [file rootname $deck]_again.spice
+        arc_deck [file join $folder $name] $description [dict get $job arc] [dict get $job side] \
+            [spec::corner [dict get $job corner]] $numbered $retry_step_share
+        lappend again [dict merge $job [dict create deck $name count [llength $numbered] points $table first $deck]]
+    }
+    if {![llength $again]} {
+        return $results
+    }
+
+    # Put each new record in place of the aborted one, found by its slew and load
+    set rerun [ngspice::run $folder $again $count]
+    foreach job $again {
+        set replaced {}
+        foreach record [dict get $rerun [dict get $job deck]] {
+            if {[dict exists $record aborted]} {
+                error "[dict get $job deck]: point [dict get $record point] aborted again: [dict get $record aborted]"
+            }
+            dict set replaced [list [dict get $record slew] [dict get $record load]] $record
+        }
+        set first [dict get $job first]
+        dict set results $first [lmap record [dict get $results $first] {
+            if {[dict exists $record aborted]} {
+                dict get $replaced [dict get $job points [dict get $record point]]
+            } else {
+                set record
+            }
+        }]
+    }
+    return $results
 }
 
 # Worst miss of interpolation between points, and the intervals past LIMIT
@@ -710,7 +765,7 @@ proc char::cell {cell count} {
             puts "char: $cell pass $pass, [llength [lindex $axes 0]] slews by [llength [lindex $axes 1]] loads,\
                 [llength $points] new points in [llength $jobs] decks"
         }
-        set results [ngspice::run $folder $jobs $count]
+        set results [again $description $folder $jobs [ngspice::run $folder $jobs $count] $count]
         foreach job $jobs {
             set list [dict get $results [dict get $job deck]]
             if {[dict get $job kind] eq "leakage"} {

@@ -371,9 +371,6 @@ proc compare::keys {job record} {
 proc compare::check {job record failures} {
     variable window_ns
     set deck [dict get $job deck]
-    foreach name $failures {
-        error "$deck: measure $name failed"
-    }
     dict set job keys [keys $job $record]
     set record [ngspice::numbers $job $record $failures]
     foreach key [dict keys $record] {

@@ -85,10 +85,13 @@ proc ngspice::parse_line {deck line} {
     return $record
 }
 
-# Default check: every expected key is a number and no measure failed
+# Default check: every expected key is a number, and no analysis aborted and no measure failed
 proc ngspice::numbers {job record failures} {
     set deck [dict get $job deck]
     foreach name $failures {
+        if {[regexp {^aborted: (.*)$} $name -> line]} {
+            error "$deck: $line"
+        }
         error "$deck: measure $name failed"
     }
     set keys [expr {[dict exists $job keys] ? [dict get $job keys] : [dict keys $record]}]
@@ -236,19 +239,12 @@ proc ngspice::Read {channel} {
     while {[gets $channel line] >= 0} {
         puts [dict get $job log] $line
 
-        # An abort stands until the deck says that it ran the analysis again
+        # An abort goes to the next result's check as a failure named by its line
         if {[aborted $line]} {
             if {![dict exists $aborts $channel]} {
                 dict set aborts $channel $line
+                dict lappend failures $channel "aborted: [string trim $line]"
             }
-            continue
-        }
-        if {[regexp {^RETRY(\s|$)} $line]} {
-            if {![dict exists $aborts $channel]} {
-                error "$deck: a retry with no aborted analysis: $line"
-            }
-            dict unset aborts $channel
-            dict set failures $channel {}
             continue
         }
         set name [failed_measure $deck $line]
@@ -259,9 +255,7 @@ proc ngspice::Read {channel} {
         if {![string match RESULT* $line]} {
             continue
         }
-        if {[dict exists $aborts $channel]} {
-            error "$deck: [dict get $aborts $channel]"
-        }
+        dict unset aborts $channel
         set failed [expr {[dict exists $failures $channel] ? [dict get $failures $channel] : {}}]
         dict set failures $channel {}
         set record [parse_line $deck $line]

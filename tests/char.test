@@ -361,24 +361,54 @@ test char-5.12 {the times of point 0 match the real deck} -body {
         [expr {abs([dict get $times window] * 1e-9 - [logged_window]) < 1e-15}]
 } -result {1 1}
 
-test char-5.13 {every point runs again at a shorter largest step after an abort} -body {
-    set path [makeFile {} retry_deck.spice]
+# Write an arc deck of two points at a share of the step, and list its tran lines
+proc tran_lines {name share} {
+    set path [makeFile {} $name]
     set description [dict create cell zr_inv_4 ports {A VGND VNB VPB VPWR Y} max_load_pf 0.5]
     set arc [dict create input A output Y sense negative_unate]
     set corner [dict create name tt process tt vdd 1.8 temp 25]
-    char::arc_deck $path $description $arc {} $corner {{0 0.01 0.0005} {1 1.5 0.5}}
-    set lines [split [viewFile retry_deck.spice] \n]
-    set found {}
-    foreach index [lsearch -all -regexp $lines {^tran }] {
-        lassign [lrange $lines $index [expr {$index + 4}]] first test echo again close
-        regexp {^tran (\S+ \S+ 0) (\S+)n$} $first -> times step
-        regexp {^  tran (\S+ \S+ 0) (\S+)n$} $again -> times_again step_again
-        regexp {^tran \S+ (\S+)n} $first -> stop
-        lappend found [expr {$times eq $times_again}] [format %.4g [expr {$step_again / $step}]] \
-            [expr {$test eq "if time\[length(time) - 1\] < ${stop}n"}] [string match {  echo "RETRY point=*"} $echo] $close
+    char::arc_deck $path $description $arc {} $corner {{0 0.01 0.0005} {1 1.5 0.5}} $share
+    return [lsearch -all -inline -regexp [split [viewFile $name] \n] {^tran }]
+}
+
+test char-5.13 {a deck run again takes 0.8 of every step and the same stop time} -body {
+    lmap plain [tran_lines plain.spice 1.0] again [tran_lines again.spice 0.8] {
+        lassign $plain - step stop - largest
+        lassign $again - step_again stop_again - largest_again
+        list [format %.4g [expr {[string trimright $step_again n] / [string trimright $step n]}]] \
+            [format %.4g [expr {[string trimright $largest_again n] / [string trimright $largest n]}]] \
+            [expr {$stop eq $stop_again}]
     }
-    set found
-} -result {1 0.8 1 1 end 1 0.8 1 1 end}
+} -result {{0.8 0.8 1} {0.8 0.8 1}}
+
+test char-5.14 {an aborted point comes back to be run again} -body {
+    read_arc [logged_line] {{aborted: doAnalyses: TRAN:  Timestep too small; time = 5.3e-09} delay2}
+} -result {point 0 aborted {doAnalyses: TRAN:  Timestep too small; time = 5.3e-09}}
+
+# Run char::again with the runner replaced by canned records
+proc run_again {rerun} {
+    rename ngspice::run ngspice::saved_run
+    proc ngspice::run {folder jobs count} [list return $rerun]
+    set description [dict create cell zr_inv_4 ports {A VGND VNB VPB VPWR Y} max_load_pf 0.5]
+    set job [dict merge [arc_job] [dict create arc [dict create input A output Y sense negative_unate] side {} \
+        points {0 {0.01 0.0005} 1 {0.01 0.0015}} count 2]]
+    set results [dict create [dict get $job deck] {{point 0 aborted {Timestep too small}} {slew 0.01 load 0.0015}}]
+    set folder [file dirname [makeFile {} again_folder.txt]]
+    try {
+        return [char::again $description $folder [list $job] $results 1]
+    } finally {
+        rename ngspice::run {}
+        rename ngspice::saved_run ngspice::run
+    }
+}
+
+test char-5.15 {the record of a point run again takes the aborted one's place} -body {
+    run_again {zr_inv_4_tt_A_Y_0_1_0_again.spice {{slew 0.01 load 0.0005}}}
+} -result {zr_inv_4_tt_A_Y_0_1_0.spice {{slew 0.01 load 0.0005} {slew 0.01 load 0.0015}}}
+
+test char-5.16 {a point that aborts twice stops the run} -body {
+    run_again {zr_inv_4_tt_A_Y_0_1_0_again.spice {{point 0 aborted {Timestep too small}}}}
+} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0_again.spice: point 0 aborted again: Timestep too small}
 
 # ports and area
 test char-6.1 {the extracted netlist gives its ports in order} -body {

@@ -277,8 +277,8 @@ test compare-5.5 {a netlist with other ports fails} -body {
 } -returnCodes error -match glob -result {compare: zr_inv_4: ports A VGND VNB VPB VPWR X in */wrong_ports.spice, expected A VGND VNB VPB VPWR Y}
 
 test compare-5.6 {the zr netlist of a pair not built yet fails with the cell name} -body {
-    compare::describe zr_buf_8 [compare::paths zr_buf_8 $scratch]
-} -returnCodes error -match glob -result {compare: zr_buf_8: no netlist */build/extracted/zr_buf_8.spice}
+    compare::describe zr_inv_4 [case_paths zr_inv_4 sky130_fd_sc_hd__inv_4 [list zr_netlist [file join $scratch absent zr_inv_4.spice]]]
+} -returnCodes error -match glob -result {compare: zr_inv_4: no netlist */absent/zr_inv_4.spice}
 
 test compare-5.7 {a cell with no pair fails} -body {
     compare::pair zr_nand_2

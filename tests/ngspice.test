@@ -126,36 +126,31 @@ test ngspice-2.8 {the aborted deck passes when the abort lines are not read} -se
     rename ngspice::saved_aborted ngspice::aborted
 } -match glob -result {{tolerance 1e-14 top *} {tolerance 1e-3 top *}}
 
-# Write an RC deck whose first point aborts and that runs it again at RELTOL when it does
-proc retried {name reltol {after {}}} {
-    deck $name {"V1 in 0 PULSE(0 1 1n 1n 1n 5n 20n)" "R1 in out 1k" "C1 out 0 1p" ".options trtol=1e-12"} [list \
-        "foreach tolerance 1e-14 1e-3" \
-        "  option reltol=\$tolerance" \
-        "  tran 1p 10n" \
-        "  if time\[length(time) - 1\] < 10n" \
-        "    echo \"RETRY tolerance=\$tolerance\"" \
-        "    option reltol=$reltol" \
-        "    tran 1p 10n" \
-        "  end" \
-        "  meas tran top max v(out)" \
-        "  echo \"RESULT tolerance=\$tolerance top=\$&top\"" \
-        end {*}$after]
+# Keep the failures that the runner hands to a check
+proc keep_failures {job record failures} {
+    dict set record failures $failures
+    return $record
 }
 
-test ngspice-2.10 {an aborted analysis that the deck runs again passes} -body {
-    dict get [ngspice::run $scratch [list [dict create deck [retried retry 1e-3] count 2]] 1] retry.spice
-} -match glob -result {{tolerance 1e-14 top *} {tolerance 1e-3 top *}}
+test ngspice-2.10 {an abort reaches the check of the next result, and that result's alone} -body {
+    set results [ngspice::run $scratch [list [dict create deck aborted.spice count 2 check keep_failures]] 1]
+    lmap record [dict get $results aborted.spice] {
+        list [dict get $record tolerance] [lmap name [dict get $record failures] {string range $name 0 25}]
+    }
+} -result {{1e-14 {{aborted: doAnalyses: TRAN:}}} {1e-3 {}}}
 
-test ngspice-2.11 {a retry that aborts again fails} -body {
-    ngspice::run $scratch [list [dict create deck [retried retry_again 1e-14] count 2]] 1
-} -returnCodes error -match glob -result {ngspice: retry_again.spice: *Timestep too small*}
-
-test ngspice-2.12 {a retry with no aborted analysis fails} -body {
-    ngspice::run $scratch [list [dict create deck [divider stray {RETRY r=$r}] count 0]] 1
-} -returnCodes error -result {ngspice: stray.spice: a retry with no aborted analysis: RETRY r=1000}
-
-test ngspice-2.13 {an abort after the last result fails} -body {
-    ngspice::run $scratch [list [dict create deck [retried late 1e-3 {"option reltol=1e-14" "tran 1p 10n" "option reltol=1e-3" "op"}] count 2]] 1
+test ngspice-2.11 {an abort after the last result fails} -body {
+    deck late {"V1 in 0 PULSE(0 1 1n 1n 1n 5n 20n)" "R1 in out 1k" "C1 out 0 1p" ".options trtol=1e-12"} {
+        "option reltol=1e-3"
+        "tran 1p 10n"
+        "meas tran top max v(out)"
+        "echo \"RESULT top=$&top\""
+        "option reltol=1e-14"
+        "tran 1p 10n"
+        "option reltol=1e-3"
+        "op"
+    }
+    ngspice::run $scratch [list [dict create deck late.spice count 1]] 1
 } -returnCodes error -match glob -result {ngspice: late.spice: *Timestep too small*}
 
 test ngspice-2.9 {a non-zero exit of ngspice fails} -body {
