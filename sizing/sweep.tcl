@@ -4,10 +4,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spec.tcl]
 source [file join $root tcl ngspice.tcl]
 
-# Fix the cell geometry along the channel, um
-set diffusion {0.135 2.165}
-set gate_centres {0.475 0.905 1.395 1.825}
+# Fix the finger pattern along the channel, um
+set first_drain 0.69
+set drain_pitch 0.92
+set gate_offset 0.215
 set gate_length 0.15
+set end_source 0.265
+
+# Fix the cell
+set cell_name zr_inv_4
+set fingers 4
 set nfet_width 0.65
 set ports {A VGND VNB VPB VPWR Y}
 
@@ -35,11 +41,6 @@ proc number {value} {
     return [format %.6g $value]
 }
 
-# Show the options
-proc usage {} {
-    fail "usage: tclsh sizing/sweep.tcl ?-netlist FILE? ?-scale k1,k2,...? ?-run NAME? ?-out FILE? ?-jobs N? ?-pulse PS?"
-}
-
 # Read the chain and the corners from the specification
 proc read_spec {} {
     global stages fanout pulse_ps pfet nfet corners typical
@@ -53,14 +54,19 @@ proc read_spec {} {
     set typical [dict get [spec::corner tt] name]
 }
 
-# Measure the diffusion regions
-proc region_lengths {} {
-    global diffusion gate_centres gate_length
-    set edges [list [lindex $diffusion 0]]
-    foreach centre $gate_centres {
+# Measure the diffusion regions of a row of COUNT fingers, two to a drain
+proc region_lengths {count} {
+    global first_drain drain_pitch gate_offset gate_length end_source
+    set centres {}
+    for {set drain 0} {$drain < $count / 2} {incr drain} {
+        set x [expr {$first_drain + $drain * $drain_pitch}]
+        lappend centres [expr {$x - $gate_offset}] [expr {$x + $gate_offset}]
+    }
+    set edges [list [expr {[lindex $centres 0] - $gate_length / 2.0 - $end_source}]]
+    foreach centre $centres {
         lappend edges [expr {$centre - $gate_length / 2.0}] [expr {$centre + $gate_length / 2.0}]
     }
-    lappend edges [lindex $diffusion 1]
+    lappend edges [expr {[lindex $centres end] + $gate_length / 2.0 + $end_source}]
     set lengths {}
     foreach {left right} $edges {
         lappend lengths [expr {$right - $left}]
@@ -79,21 +85,24 @@ proc terminal {length share width} {
     return [list "{[number [expr {$length / $share}]]*$width}" "{$perimeter}"]
 }
 
-# Write one device line per finger
-proc finger_lines {prefix model rail bulk width} {
+# Write one device line per finger, from a list of {gate drain width} in row order.
+# A finger takes its own width into its share of a region, also where the
+# region is shared with a finger of another width.
+proc finger_lines {prefix model rail bulk fingers} {
     global gate_length
-    set lengths [region_lengths]
+    set lengths [region_lengths [llength $fingers]]
     set last [expr {[llength $lengths] - 1}]
     set lines {}
     for {set finger 0} {$finger < $last} {incr finger} {
+        lassign [lindex $fingers $finger] gate net width
         foreach region [list $finger [expr {$finger + 1}]] {
             set share [expr {$region == 0 || $region == $last ? 1 : 2}]
             set kind [expr {$region % 2 ? "drain" : "source"}]
             set $kind [terminal [lindex $lengths $region] $share $width]
         }
         set size [expr {[string is double -strict $width] ? [number $width] : "{$width}"}]
-        lappend lines [format "XM%s%d Y A %s %s %s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
-            $prefix [expr {$finger + 1}] $rail $bulk $model $size [number $gate_length] \
+        lappend lines [format "XM%s%d %s %s %s %s %s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
+            $prefix [expr {$finger + 1}] $net $gate $rail $bulk $model $size [number $gate_length] \
             [lindex $drain 0] [lindex $source 0] [lindex $drain 1] [lindex $source 1]]
     }
     return $lines
@@ -101,12 +110,12 @@ proc finger_lines {prefix model rail bulk width} {
 
 # Write the schematic cell
 proc write_schematic {path} {
-    global pfet nfet nfet_width ports
+    global pfet nfet nfet_width ports fingers
     set channel [open $path w]
     puts $channel "* zr_inv_4 schematic, pfet width per finger set by wp"
     puts $channel ".subckt zr_inv_4 $ports"
-    puts $channel [join [finger_lines n $nfet VGND VNB $nfet_width] \n]
-    puts $channel [join [finger_lines p $pfet VPWR VPB wp] \n]
+    puts $channel [join [finger_lines n $nfet VGND VNB [lrepeat $fingers [list A Y $nfet_width]]] \n]
+    puts $channel [join [finger_lines p $pfet VPWR VPB [lrepeat $fingers {A Y wp}]] \n]
     puts $channel ".ends"
     close $channel
 }
@@ -127,7 +136,7 @@ proc spice_value {text} {
 
 # Read and check a netlist
 proc read_netlist {path} {
-    global pfet nfet ports
+    global pfet nfet ports cell_name
     if {[catch {open $path r} channel]} {
         fail "cannot read netlist $path"
     }
@@ -141,7 +150,7 @@ proc read_netlist {path} {
     set footer -1
     for {set index 0} {$index < [llength $lines]} {incr index} {
         set line [lindex $lines $index]
-        if {$header < 0 && [regexp -nocase {^\s*\.subckt\s+zr_inv_4\s+(.*)$} $line -> rest]} {
+        if {$header < 0 && [regexp -nocase "^\\s*\\.subckt\\s+$cell_name\\s+(.*)\$" $line -> rest]} {
             set header $index
             set order {}
             foreach token $rest {
@@ -155,13 +164,13 @@ proc read_netlist {path} {
         }
     }
     if {$header < 0} {
-        fail "$path: no .subckt zr_inv_4 header"
+        fail "$path: no .subckt $cell_name header"
     }
     if {$footer < 0} {
-        fail "$path: zr_inv_4 has no .ends"
+        fail "$path: $cell_name has no .ends"
     }
     if {[lsort $order] ne [lsort $ports]} {
-        fail "$path: zr_inv_4 ports are '$order', expected $ports in some order"
+        fail "$path: $cell_name ports are '$order', expected $ports in some order"
     }
 
     # Find the devices
@@ -192,11 +201,11 @@ proc read_netlist {path} {
         if {$width < 0.1 || $width > 100} {
             fail "$path: [lindex $tokens 0] has w=$width, expected microns since the kit models set scale=1u"
         }
-        dict lappend devices $kind [list $index [lindex $tokens 0] $width]
+        dict lappend devices $kind [list $index [lindex $tokens 0] $width [string tolower [lindex $tokens 2]]]
     }
     foreach type {pfet nfet} model [list $pfet $nfet] {
         if {![dict exists $devices $type]} {
-            fail "$path: no $model device in zr_inv_4"
+            fail "$path: no $model device in $cell_name"
         }
     }
     return [dict create lines $lines order $order devices $devices]
@@ -270,14 +279,15 @@ proc netlist_jobs {netlist cell scales} {
     return [list $copies $list]
 }
 
-# Connect one cell instance
+# Connect one cell instance, whose output is the last port
 proc instance {name input output order} {
-    set nets [dict create A $input Y $output VGND 0 VNB 0 VPB vpwr VPWR vpwr]
+    global cell_name ports
+    set nets [dict create A $input [lindex $ports end] $output VGND 0 VNB 0 VPB vpwr VPWR vpwr]
     set line X$name
     foreach port $order {
         append line " " [dict get $nets $port]
     }
-    return "$line zr_inv_4"
+    return "$line $cell_name"
 }
 
 # Write the chain with its fanout loads
@@ -320,23 +330,40 @@ proc measure_lines {vdd probe} {
     return [list [join $lines \n] $result]
 }
 
-# Write one deck
+# Write one deck that steps wp over WIDTHS
 proc write_deck {name corner cell order widths probe} {
-    global root run_dir models delay_ps edge_ps step_ps stage_allowance_ps pulse_ps stages
+    lassign [measure_lines [dict get $corner vdd] $probe] measures result
+    write_chain $name $corner $cell $order [list [list point wp $widths]] $measures $result
+}
+
+# Write one deck from the chain template, with one nested loop a
+# {variable parameter values} entry of LOOPS
+proc write_chain {name corner cell order loops measures result} {
+    global root run_dir models delay_ps edge_ps step_ps stage_allowance_ps pulse_ps stages cell_name
     set vdd [dict get $corner vdd]
-    lassign [measure_lines $vdd $probe] measures result
     set stop [expr {$delay_ps + 2 * $edge_ps + $pulse_ps + ($stages + 1) * $stage_allowance_ps}]
     set channel [open [file join $root sizing chain.spice.in] r]
     set template [read $channel]
     close $channel
 
+    # Open and close the loops
+    set parameters {}
+    set heads {}
+    set ends {}
+    foreach loop $loops {
+        lassign $loop variable parameter values
+        lappend parameters $parameter=[lindex $values 0]
+        lappend heads "foreach $variable $values" "  alterparam $parameter = \$$variable"
+        lappend ends end
+    }
+
     # Shorten the flat top by one edge so that the pulse is pulse_ps wide at 50 %
     set deck [string map [list \
-        @CORNER@ [dict get $corner name] @MODELS@ $models @PROCESS@ [dict get $corner process] \
-        @CELL@ [file tail $cell] @WP@ [lindex $widths 0] @TEMP@ [dict get $corner temp] @VDD@ $vdd \
+        @NAME@ $cell_name @CORNER@ [dict get $corner name] @MODELS@ $models @PROCESS@ [dict get $corner process] \
+        @CELL@ [file tail $cell] @PARAMETERS@ [join $parameters] @TEMP@ [dict get $corner temp] @VDD@ $vdd \
         @DELAY@ ${delay_ps}p @EDGE@ ${edge_ps}p @FLAT@ [expr {$pulse_ps - $edge_ps}]p \
-        @BENCH@ [bench_lines $order] @WIDTHS@ $widths @STEP@ ${step_ps}p @STOP@ ${stop}p \
-        @MEASURES@ $measures @RESULT@ $result] $template]
+        @BENCH@ [bench_lines $order] @LOOPS@ [join $heads \n] @STEP@ ${step_ps}p @STOP@ ${stop}p \
+        @MEASURES@ $measures @RESULT@ $result @ENDS@ [join $ends \n]] $template]
     set channel [open [file join $run_dir $name.spice] w]
     puts -nonewline $channel $deck
     close $channel
@@ -393,6 +420,20 @@ proc masked_measures {masked} {
     return $names
 }
 
+# Fail on a failed measure or an empty value that masking does not explain
+proc allow_only {deck record failures allowed point} {
+    foreach measure $failures {
+        if {$measure ni $allowed} {
+            error "$deck: measure $measure failed at $point"
+        }
+    }
+    dict for {key value} $record {
+        if {![ngspice::is_number $value] && $key ni $allowed} {
+            error "$deck: cannot parse $key='$value'"
+        }
+    }
+}
+
 # Check one sweep point, then keep and print its summary
 proc check_point {job record failures} {
     global stages
@@ -424,17 +465,7 @@ proc check_point {job record failures} {
     # Accept an empty measure only past a node the pulse never crossed,
     # since a masked pulse has no edges to time.
     set masked [masked_node $record [dict get $job half]]
-    set allowed [masked_measures $masked]
-    foreach measure $failures {
-        if {$measure ni $allowed} {
-            error "$deck: measure $measure failed at [dict get $record sweep]"
-        }
-    }
-    dict for {key value} $record {
-        if {![ngspice::is_number $value] && $key ni $allowed} {
-            error "$deck: cannot parse $key='$value'"
-        }
-    }
+    allow_only $deck $record $failures [masked_measures $masked] [dict get $record sweep]
     dict set record masked $masked
 
     # Check the point and the width the simulator used
@@ -464,8 +495,8 @@ proc check_point {job record failures} {
 }
 
 # Make the job of one deck, which reports one line per sweep point
-proc sweep_job {deck widths half} {
-    return [dict create deck $deck.spice widths $widths half $half check check_point count [dict size $widths]]
+proc sweep_job {deck widths half {check check_point}} {
+    return [dict create deck $deck.spice widths $widths half $half check $check count [dict size $widths]]
 }
 
 # Name a sweep point
@@ -535,39 +566,119 @@ proc grid {first last step} {
     return $points
 }
 
+# Name the columns of one corner, or fill them from a summary
+proc stage_columns {name {summary ""}} {
+    global stages
+    if {$summary eq ""} {
+        return [list "tpLH $name (ps)" "tpHL $name (ps)" "mismatch $name (%)" "n$stages pulse $name (ps)"]
+    }
+    if {[dict get $summary masked] ne ""} {
+        return [list n/a n/a "masked at n[dict get $summary masked]" n/a]
+    }
+    return [list [format %.2f [dict get $summary tplh]] [format %.2f [dict get $summary tphl]] \
+        [format %.2f [dict get $summary mismatch]] [format %.1f [dict get $summary pulse]]]
+}
+
 # Write a Markdown table
-proc table {rows label columns} {
+proc table {rows label columns {corner_columns stage_columns}} {
     global corners
-    set header "| $label |"
-    set rule "|---:|"
-    foreach column $columns {
-        append header " $column |"
-        append rule "---:|"
-    }
+    set header [list $label {*}$columns]
     foreach corner $corners {
-        set name [dict get $corner name]
-        append header " tpLH $name (ps) | tpHL $name (ps) | mismatch $name (%) | n$::stages pulse $name (ps) |"
-        append rule "---:|---:|---:|---:|"
+        lappend header {*}[$corner_columns [dict get $corner name]]
     }
-    set lines [list $header $rule]
+    set lines [list "| [join $header { | }] |" "|[string repeat ---:| [llength $header]]"]
     foreach key [dict keys $rows] {
         set row [dict get $rows $key]
-        set line "| [dict get $row label] |"
-        foreach value [dict get $row columns] {
-            append line " $value |"
-        }
+        set cells [list [dict get $row label] {*}[dict get $row columns]]
         foreach corner $corners {
-            set summary [dict get $row [dict get $corner name]]
-            if {[dict get $summary masked] ne ""} {
-                append line " n/a | n/a | masked at n[dict get $summary masked] | n/a |"
-                continue
-            }
-            append line [format " %.2f | %.2f | %.2f | %.1f |" [dict get $summary tplh] \
-                [dict get $summary tphl] [dict get $summary mismatch] [dict get $summary pulse]]
+            set name [dict get $corner name]
+            lappend cells {*}[$corner_columns $name [dict get $row $name]]
         }
-        lappend lines $line
+        lappend lines "| [join $cells { | }] |"
     }
     return [join $lines \n]
+}
+
+# Read NAME VALUE pairs over the defaults in OPTIONS
+proc read_options {arguments options usage} {
+    if {[llength $arguments] % 2} {
+        fail $usage
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            fail $usage
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+# Make a path of the command line absolute
+proc absolute {path} {
+    global caller
+    return [expr {$path eq "" ? "" : [file normalize [file join $caller $path]]}]
+}
+
+# Check the job count and pulse, read the spec and find the kit models
+proc setup {options} {
+    global jobs pulse_ps pulse_note edge_ps models env
+    set jobs [dict get $options -jobs]
+    if {$jobs eq "" && [catch {ngspice::cores} jobs]} {
+        fail $jobs
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "bad job count '$jobs'"
+    }
+    set pulse [dict get $options -pulse]
+    if {$pulse ne "" && (![ngspice::is_number $pulse] || $pulse < $edge_ps)} {
+        fail "bad pulse width '$pulse', expected at least $edge_ps ps"
+    }
+
+    # Read the specification
+    if {[catch {read_spec} message]} {
+        fail $message
+    }
+
+    # Widen the pulse when asked
+    set pulse_note ""
+    if {$pulse ne "" && $pulse != $pulse_ps} {
+        puts "sweep: input pulse $pulse ps instead of chain_pulse_ps $pulse_ps ps"
+        set pulse_ps $pulse
+        set pulse_note ", $pulse ps pulse"
+    }
+
+    # Find the kit models
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $models]} {
+        fail "no model library at $models"
+    }
+}
+
+# Empty and prepare the run folder
+proc open_run {run} {
+    global root run_dir started results jobs corners
+    set run_dir [file join $root build sizing $run]
+    file delete -force $run_dir
+    ngspice::prepare $run_dir
+    set started [clock milliseconds]
+    set results {}
+    puts "sweep: run folder build/sizing/$run, $jobs jobs, corners [join [lmap corner $corners {dict get $corner name}] {, }]"
+}
+
+# Print the tables and write them to OUT
+proc write_report {report out} {
+    global started
+    set markdown [join $report \n]
+    puts "\n$markdown\n"
+    if {$out ne ""} {
+        set channel [open $out w]
+        puts $channel $markdown
+        close $channel
+    }
+    puts [format "sweep: done in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 # Stop here when a test sources the procs
@@ -580,24 +691,10 @@ set caller [pwd]
 cd $root
 
 # Read the options
-set options {-netlist "" -scale "" -run "" -out "" -jobs "" -pulse ""}
-if {[llength $argv] % 2} {
-    usage
-}
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        usage
-    }
-    dict set options $name $value
-}
-set netlist [dict get $options -netlist]
-if {$netlist ne ""} {
-    set netlist [file normalize [file join $caller $netlist]]
-}
-set out [dict get $options -out]
-if {$out ne ""} {
-    set out [file normalize [file join $caller $out]]
-}
+set options [read_options $argv {-netlist "" -scale "" -run "" -out "" -jobs "" -pulse ""} \
+    "usage: tclsh sizing/sweep.tcl ?-netlist FILE? ?-scale k1,k2,...? ?-run NAME? ?-out FILE? ?-jobs N? ?-pulse PS?"]
+set netlist [absolute [dict get $options -netlist]]
+set out [absolute [dict get $options -out]]
 set scales {}
 foreach scale [split [dict get $options -scale] ,] {
     if {![ngspice::is_number $scale] || $scale <= 0} {
@@ -608,53 +705,15 @@ foreach scale [split [dict get $options -scale] ,] {
 if {[llength $scales] && $netlist eq ""} {
     fail "-scale needs -netlist"
 }
-set jobs [dict get $options -jobs]
-if {$jobs eq "" && [catch {ngspice::cores} jobs]} {
-    fail $jobs
-}
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    fail "bad job count '$jobs'"
-}
-set pulse [dict get $options -pulse]
-if {$pulse ne "" && (![ngspice::is_number $pulse] || $pulse < $edge_ps)} {
-    fail "bad pulse width '$pulse', expected at least $edge_ps ps"
-}
-
-# Read the specification
-if {[catch {read_spec} message]} {
-    fail $message
-}
-
-# Widen the pulse when asked
-set pulse_note ""
-if {$pulse ne "" && $pulse != $pulse_ps} {
-    puts "sweep: input pulse $pulse ps instead of chain_pulse_ps $pulse_ps ps"
-    set pulse_ps $pulse
-    set pulse_note ", $pulse ps pulse"
-}
-
-# Find the kit models
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file isfile $models]} {
-    fail "no model library at $models"
-}
+setup $options
 
 # Prepare the run folder
 set run [dict get $options -run]
 if {$run eq ""} {
     set run [expr {$netlist eq "" ? "schematic" : [file rootname [file tail $netlist]]}]
 }
-set run_dir [file join $root build sizing $run]
-file delete -force $run_dir
-ngspice::prepare $run_dir
-
-set started [clock milliseconds]
-set results {}
+open_run $run
 set report {}
-puts "sweep: run folder build/sizing/$run, $jobs jobs, corners [join [lmap corner $corners {dict get $corner name}] {, }]"
 
 if {$netlist eq ""} {
     set cell [file join $run_dir zr_inv_4.spice]
@@ -754,11 +813,4 @@ worst-stage mismatch [format %.2f $least] % at $typical."
 }
 
 # Report the tables
-set markdown [join $report \n]
-puts "\n$markdown\n"
-if {$out ne ""} {
-    set channel [open $out w]
-    puts $channel $markdown
-    close $channel
-}
-puts [format "sweep: done in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+write_report $report $out

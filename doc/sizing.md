@@ -166,3 +166,236 @@ The tt figures move as well. At k = 1 the delays of the first edge agree with th
 | 4 | second, tpLH | 78.68 | 81.16 |
 
 With the long pulse the tt mismatch at k = 1 drops to 1.42 %. The least mismatch at both corners then lies at k = 0.94, the low end of the range, so the balance point for a settled pulse may lie below it.
+
+## Buffers
+
+`zr_buf_8` and `zr_clkbuf_16` are two-stage buffers (X = A) with the ports `A VGND VNB VPB VPWR X` in that order. Stage 1 is an inverter whose gates sit on A and whose drains sit on the internal net `mid`. Stage 2 has its gates on `mid` and its drains on X. All nfets have their sources on VGND and their bulk on VNB, and all pfets have their sources on VPWR and their bulk on VPB. L is 0.15 um throughout.
+
+| Cell | Stage | Fingers | Gates | Drains | Wn (um) | Wp (um) |
+|---|---:|---:|---|---|---:|---:|
+| `zr_buf_8` | 1 | 2 | A | mid | 0.65 | 1.735 |
+| `zr_buf_8` | 2 | 8 | mid | X | 0.65 | 1.645 |
+| `zr_clkbuf_16` | 1 | 4 | A | mid | 0.65 | 1.750 |
+| `zr_clkbuf_16` | 2 | 14 | mid | X | 0.745 | 1.955 |
+
+Both stages share one row of fingers in each well, laid out in the pattern of `zr_inv_4` continued to the right. With F fingers in all, the drains are centred at x = 0.69 + 0.92 (k - 1) um for k = 1 to F/2, and the gates 0.215 um either side of each drain. Along the channel the two end sources are 0.265 um long, every drain 0.28 um and every interior source 0.34 um. The diffusion therefore runs from x = 0.135 um to 4.925 um in `zr_buf_8` (10 fingers) and to 8.605 um in `zr_clkbuf_16` (18 fingers). Stage 1 owns the first fingers from the left. The interior source between its last finger and the first finger of stage 2 is shared by the two stages (x = 0.98 to 1.32 um in `zr_buf_8`, 1.90 to 2.24 um in `zr_clkbuf_16`). As in `zr_inv_4`, each finger takes half of a shared region's length into its area and perimeter, and at that boundary each side uses its own width. For example, with Wp1 = 1.5 um and Wp2 = 1.8 um the two pfets next to the boundary get as = 0.255 and 0.306 um², and ps = 1.84 and 2.14 um. Every finger is written as its own instance with `ad`, `as`, `pd` and `ps`, without `nf` or `m`.
+
+### Bench and figure
+
+The bench is the fanout-of-four chain of the inverter sweep built from buffers. The ideal pulse drives a driver buffer whose output is n0, and buffers 1 to 4 carry the pulse from n0 to n4. Every node from n0 to n4 has a fanout of four buffer inputs, the next buffer (a dummy at n4) and three dummies whose outputs are left open. Because a buffer does not invert, the pulse rises first at every node n0 to n4 and falls first at the internal node `mid` of every buffer.
+
+The sweep times both inverter stages of each of buffers 1 to 4 through the subcircuit's internal node (`v(xstage1.mid)` and so on). Stage a runs from the buffer's input to `mid` and stage b from `mid` to its output. Each of these eight stages has its mismatch 100 |tpLH - tpHL| over their mean, taken at the stage's output edge, and the worst of the eight is the figure. The tables name the worst stage (for example `4a`). The sweep also times each buffer from A to X and reports the means over buffers 1 to 4 as the buffer's own rise and fall delays. A pulse that does not reach half the supply at some node is reported as masked at that node (`n2` or `mid3`), as in the inverter sweep.
+
+The buffer decks step the transient at 2 ps instead of 1 ps to shorten the runs, because the buffer chains hold up to 4.5 times as many devices as the inverter chain.
+
+### Running the buffer sweep
+
+You run one buffer at a time from the project root.
+
+```
+tclsh sizing/buffer.tcl -cell zr_buf_8 -jobs 3 -out build/sizing/zr_buf_8.md
+tclsh sizing/buffer.tcl -cell zr_clkbuf_16 -jobs 3 -out build/sizing/zr_clkbuf_16.md
+```
+
+The script writes the schematic buffer with `wp1` and `wp2` as parameters and steps both widths together over a grid, Wp1 in an outer loop and Wp2 in an inner one, in one ngspice process per deck. Each pass is split along Wp1 into at most as many decks per corner as there are jobs.
+
+| Pass | Step (um) | Range |
+|---|---:|---|
+| coarse | 0.2 | 1.30 to 2.30 um for both widths |
+| medium | 0.05 | 0.1 um either side of the best coarse pair at tt |
+| fine | 0.005 | 0.015 um either side of the best medium pair at tt |
+
+Each pass starts as soon as the tt decks of the pass before are done, and the pair with the least worst-stage mismatch of the fine pass at tt is chosen. A full buffer sweep simulates 110 pairs at each corner. The script warns when the chosen pair sits on the edge of the fine pass.
+
+| Option | Meaning |
+|---|---|
+| `-cell NAME` | Sweep `zr_buf_8` or `zr_clkbuf_16` |
+| `-pair WP1,WP2` | Simulate the schematic buffer at this one pair instead of sweeping |
+| `-netlist FILE` | Simulate the `.subckt` of the buffer in FILE as drawn, without scaling |
+| `-run NAME` | Name the run folder under `build/sizing/` (default the cell name, `<cell>_pair`, or the netlist's name) |
+| `-out FILE` | Also write the Markdown tables to FILE |
+| `-jobs N` | Run at most N ngspice processes at a time (default `nproc`) |
+| `-pulse PS` | Make the input pulse PS wide at 50 % instead of `chain_pulse_ps` and lengthen the run to match |
+
+The sweep writes a grid of the worst-stage mismatch for every pass and corner, and a table with a row per pair. The checks of the inverter sweep apply here as well. The script reads back one pfet width of each stage at every pair and stops if either differs from the requested one. It also stops on a failed or missing measure, a garbled result line, a number it cannot parse or an aborted analysis, except for the measures lost past a masked node.
+
+With `-netlist` the script runs an extracted buffer at every corner and gives the same figures for its drawn widths. The file must hold `.subckt zr_buf_8` (or `zr_clkbuf_16`) with the six ports in any order, flat, with at least one pfet and one nfet line written as `X... d g s b <model> w=... l=...` in microns. The stages are told apart by the gate net, so the internal net must keep its schematic name `mid`, and each stage needs at least one pfet and one nfet. Continuation lines and parasitic capacitors are fine. The script stops if the header, a port, a device type or the gates of either stage on A or `mid` are missing. The tables give the mean pfet width of each stage.
+
+```
+tclsh sizing/buffer.tcl -cell zr_buf_8 -netlist build/extracted/zr_buf_8.spice -jobs 3 -out build/sizing/zr_buf_8_extracted.md
+```
+
+You run the tests of the buffer sweep with `tclsh tests/all.tcl -file buffer.test`, which takes about 26 s. They check the geometry writer at the stage boundary, the result reader, the masked-node detection, the worst-stage and best-pair picks, and the netlist reader on small cases in `tests/cases/sizing/`. One of them runs the chain of `zr_buf_8` at tt at Wp1 = 1.3 um and Wp2 = 2.3 um, where the stages are far from balanced, and compares buffer 1 with a separate single-buffer deck.
+
+### Results
+
+The chosen widths are listed below with their worst-stage mismatch at both corners. The tt figures with the 200 ps pulse set the choice. Both chosen pairs lie well within the 5 % of `chain_mismatch_tt`.
+
+| Cell | Wp1 (um) | Wp2 (um) | P/N 1 | P/N 2 | Pulse (ps) | Mismatch tt (%) | Worst stage tt | Mismatch ss (%) | Worst stage ss | A-X rise tt (ps) | A-X fall tt (ps) | A-X rise ss (ps) | A-X fall ss (ps) |
+|---|---:|---:|---:|---:|---:|---:|---|---:|---|---:|---:|---:|---:|
+| `zr_buf_8` | 1.735 | 1.645 | 2.669 | 2.531 | 200 | 0.08 | 1a | 41.41 | 4a | 88.82 | 88.84 | 129.42 | 111.89 |
+| `zr_buf_8` | 1.735 | 1.645 | 2.669 | 2.531 | 1000 | 0.52 | 1a | 12.74 | 4a | 88.82 | 89.15 | 131.67 | 126.43 |
+| `zr_clkbuf_16` | 1.750 | 1.955 | 2.692 | 2.624 | 200 | 0.11 | 1a | 46.86 | 4a | 89.21 | 89.24 | 129.91 | 110.20 |
+| `zr_clkbuf_16` | 1.750 | 1.955 | 2.692 | 2.624 | 1000 | 0.56 | 1a | 12.95 | 2a | 89.22 | 89.57 | 132.31 | 126.70 |
+
+The A-X delays are means over buffers 1 to 4. The P/N ratios are per stage, Wp over Wn of the same stage.
+
+At ss the 200 ps pulse does not give a usable balance figure. For Wp1 from 1.9 um up it dies in the chain at most pairs of the coarse grid of either buffer. Near the chosen pairs it survives but shrinks to 113 to 125 ps at n4, and the worst-stage mismatch at ss there is 40 to 51 %. The 1000 ps pulse reaches n4 at both corners. With it the worst-stage mismatch at ss is 12.74 % for `zr_buf_8` and 12.95 % for `zr_clkbuf_16`, so most of the 200 ps figure comes from the short pulse. Both are within the 15 % of `chain_mismatch` but above the 10 % goal. The tt figures also move with the long pulse, from 0.08 to 0.52 % and from 0.11 to 0.56 %, because the second edge no longer follows the first by 200 ps, as in the `zr_inv_4` runs.
+
+The 1000 ps figures come from these runs of the chosen pairs:
+
+```
+tclsh sizing/buffer.tcl -cell zr_buf_8 -pair 1.735,1.645 -pulse 1000 -jobs 1 -run zr_buf_8_1ns -out build/sizing/zr_buf_8_1ns.md
+tclsh sizing/buffer.tcl -cell zr_clkbuf_16 -pair 1.75,1.955 -pulse 1000 -jobs 2 -run zr_clkbuf_16_1ns -out build/sizing/zr_clkbuf_16_1ns.md
+```
+
+The first started at `Sun Dec 20 00:33:31 UTC 2026` and took 47 s, the second started at `Sun Dec 20 00:35:08 UTC 2026` and took 49 s.
+
+### zr_buf_8 sweep
+
+The grids below were made by `tclsh sizing/buffer.tcl -cell zr_buf_8 -jobs 3 -out build/sizing/zr_buf_8.md`. The run started at `Sat Dec 19 23:57:22 UTC 2026` and took 680 s. Each cell gives the worst-stage mismatch in % at one pair, and "m n3" marks a pulse masked at n3. The chosen pair is in bold. The full tables with the delays, the worst stage and the n4 pulse width of every pair are in the file that `-out` writes.
+
+The best coarse pair at tt was Wp1 = Wp2 = 1.7 um (2.86 %), and the best medium pair Wp1 = 1.75 um, Wp2 = 1.65 um (0.65 %). The chosen pair lies on the low Wp1 edge of the fine pass. Two runs one step past that edge give more, 0.25 % at Wp1 = 1.730 um, Wp2 = 1.640 um and 0.33 % at Wp1 = 1.730 um, Wp2 = 1.645 um at tt.
+
+```
+tclsh sizing/buffer.tcl -cell zr_buf_8 -pair 1.73,1.64 -jobs 1 -run zr_buf_8_1.73,1.64 -out build/sizing/zr_buf_8_1.73,1.64.md
+tclsh sizing/buffer.tcl -cell zr_buf_8 -pair 1.73,1.645 -jobs 1 -run zr_buf_8_1.73,1.645 -out build/sizing/zr_buf_8_1.73,1.645.md
+```
+
+They started at `Sun Dec 20 00:35:08 UTC 2026` and `Sun Dec 20 00:35:50 UTC 2026` and took 42 s and 39 s.
+
+#### Coarse pass, tt
+
+| Wp1 \ Wp2 (um) | 1.300 | 1.500 | 1.700 | 1.900 | 2.100 | 2.300 |
+|---:|---:|---:|---:|---:|---:|---:|
+| 1.300 | 19.21 | 23.98 | 27.73 | 30.77 | 33.28 | 35.40 |
+| 1.500 | 6.13 | 10.57 | 14.39 | 17.46 | 20.00 | 24.57 |
+| 1.700 | 12.41 | 4.12 | 2.86 | 8.67 | 13.99 | 18.91 |
+| 1.900 | 19.63 | 11.12 | 7.24 | 4.20 | 8.76 | 13.71 |
+| 2.100 | 30.29 | 22.00 | 17.01 | 13.67 | 11.11 | 9.06 |
+| 2.300 | 44.58 | 35.95 | 29.03 | 24.42 | 21.22 | 18.93 |
+
+#### Coarse pass, ss
+
+| Wp1 \ Wp2 (um) | 1.300 | 1.500 | 1.700 | 1.900 | 2.100 | 2.300 |
+|---:|---:|---:|---:|---:|---:|---:|
+| 1.300 | 9.30 | 17.69 | 24.59 | 30.60 | 36.03 | 41.30 |
+| 1.500 | 19.83 | 9.58 | 15.81 | 22.03 | 27.96 | 33.59 |
+| 1.700 | 95.17 | 41.84 | 32.17 | 25.83 | 21.80 | 27.09 |
+| 1.900 | m n3 | m mid4 | m n4 | 134.78 | 73.79 | 74.65 |
+| 2.100 | m mid3 | m n3 | m n3 | m n3 | m n3 | m n3 |
+| 2.300 | m n2 | m mid3 | m mid3 | m mid3 | m mid3 | m mid3 |
+
+#### Medium pass, tt
+
+| Wp1 \ Wp2 (um) | 1.600 | 1.650 | 1.700 | 1.750 | 1.800 |
+|---:|---:|---:|---:|---:|---:|
+| 1.600 | 6.61 | 7.54 | 8.41 | 9.24 | 10.04 |
+| 1.650 | 3.78 | 4.70 | 5.59 | 6.41 | 7.21 |
+| 1.700 | 1.10 | 1.98 | 2.86 | 4.26 | 5.77 |
+| 1.750 | 1.97 | 0.65 | 1.35 | 2.91 | 4.42 |
+| 1.800 | 4.11 | 3.20 | 2.33 | 1.56 | 3.09 |
+
+#### Medium pass, ss
+
+| Wp1 \ Wp2 (um) | 1.600 | 1.650 | 1.700 | 1.750 | 1.800 |
+|---:|---:|---:|---:|---:|---:|
+| 1.600 | 19.40 | 17.47 | 15.73 | 14.17 | 15.67 |
+| 1.650 | 27.47 | 25.36 | 23.44 | 21.71 | 20.16 |
+| 1.700 | 36.45 | 34.21 | 32.17 | 30.34 | 28.68 |
+| 1.750 | 46.94 | 44.46 | 42.20 | 40.20 | 38.43 |
+| 1.800 | 59.45 | 55.87 | 53.54 | 51.75 | 50.08 |
+
+#### Fine pass, tt
+
+| Wp1 \ Wp2 (um) | 1.635 | 1.640 | 1.645 | 1.650 | 1.655 | 1.660 | 1.665 |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.735 | 0.39 | 0.23 | **0.08** | 0.16 | 0.32 | 0.49 | 0.63 |
+| 1.740 | 0.52 | 0.36 | 0.22 | 0.14 | 0.16 | 0.34 | 0.51 |
+| 1.745 | 0.68 | 0.57 | 0.47 | 0.39 | 0.31 | 0.21 | 0.36 |
+| 1.750 | 0.92 | 0.85 | 0.74 | 0.65 | 0.56 | 0.49 | 0.38 |
+| 1.755 | 1.18 | 1.09 | 1.01 | 0.91 | 0.81 | 0.73 | 0.65 |
+| 1.760 | 1.45 | 1.34 | 1.25 | 1.18 | 1.08 | 0.98 | 0.90 |
+| 1.765 | 1.70 | 1.62 | 1.51 | 1.41 | 1.34 | 1.25 | 1.15 |
+
+#### Fine pass, ss
+
+| Wp1 \ Wp2 (um) | 1.635 | 1.640 | 1.645 | 1.650 | 1.655 | 1.660 | 1.665 |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.735 | 41.88 | 41.65 | **41.41** | 41.18 | 40.95 | 40.72 | 40.49 |
+| 1.740 | 42.97 | 42.72 | 42.49 | 42.26 | 42.01 | 41.79 | 41.56 |
+| 1.745 | 44.07 | 43.82 | 43.59 | 43.34 | 43.11 | 42.89 | 42.64 |
+| 1.750 | 45.20 | 44.94 | 44.70 | 44.46 | 44.22 | 43.99 | 43.75 |
+| 1.755 | 46.33 | 46.09 | 45.84 | 45.59 | 45.36 | 45.12 | 44.88 |
+| 1.760 | 47.44 | 47.21 | 46.98 | 46.75 | 46.52 | 46.26 | 46.03 |
+| 1.765 | 48.53 | 48.31 | 48.08 | 47.86 | 47.63 | 47.41 | 47.20 |
+
+### zr_clkbuf_16 sweep
+
+The grids below were made by `tclsh sizing/buffer.tcl -cell zr_clkbuf_16 -jobs 3 -out build/sizing/zr_clkbuf_16.md`. The run started at `Sun Dec 20 00:08:42 UTC 2026` and took 1519 s. The best coarse pair at tt was Wp1 = 1.7 um, Wp2 = 1.9 um (1.91 %), and the best medium pair Wp1 = 1.75 um, Wp2 = 1.95 um (0.20 %). The chosen pair lies inside the fine pass.
+
+#### Coarse pass, tt
+
+| Wp1 \ Wp2 (um) | 1.300 | 1.500 | 1.700 | 1.900 | 2.100 | 2.300 |
+|---:|---:|---:|---:|---:|---:|---:|
+| 1.300 | 14.13 | 19.40 | 23.55 | 26.94 | 29.74 | 32.10 |
+| 1.500 | 15.45 | 7.22 | 10.08 | 13.50 | 16.35 | 18.73 |
+| 1.700 | 22.96 | 13.51 | 6.26 | 1.91 | 5.18 | 10.02 |
+| 1.900 | 31.39 | 20.79 | 12.50 | 8.34 | 5.49 | 4.73 |
+| 2.100 | 40.80 | 30.83 | 23.37 | 18.57 | 15.27 | 12.77 |
+| 2.300 | 111.36 | 45.35 | 38.02 | 31.61 | 27.02 | 23.67 |
+
+#### Coarse pass, ss
+
+| Wp1 \ Wp2 (um) | 1.300 | 1.500 | 1.700 | 1.900 | 2.100 | 2.300 |
+|---:|---:|---:|---:|---:|---:|---:|
+| 1.300 | 3.99 | 7.97 | 15.35 | 21.51 | 26.96 | 31.90 |
+| 1.500 | 34.75 | 21.15 | 11.80 | 12.68 | 18.30 | 23.46 |
+| 1.700 | m mid4 | m n4 | 46.85 | 37.66 | 31.33 | 27.03 |
+| 1.900 | m n3 | m n3 | m mid4 | m mid4 | m n4 | m n4 |
+| 2.100 | m mid3 | m mid3 | m mid3 | m n3 | m n3 | m n3 |
+| 2.300 | m n2 | m n2 | m mid3 | m mid3 | m mid3 | m mid3 |
+
+#### Medium pass, tt
+
+| Wp1 \ Wp2 (um) | 1.800 | 1.850 | 1.900 | 1.950 | 2.000 |
+|---:|---:|---:|---:|---:|---:|
+| 1.600 | 5.86 | 6.69 | 7.48 | 8.26 | 8.98 |
+| 1.650 | 3.03 | 3.85 | 4.63 | 5.40 | 6.13 |
+| 1.700 | 3.12 | 1.63 | 1.91 | 2.66 | 3.36 |
+| 1.750 | 4.53 | 3.04 | 1.60 | 0.20 | 1.20 |
+| 1.800 | 5.98 | 4.43 | 3.34 | 2.60 | 1.87 |
+
+#### Medium pass, ss
+
+| Wp1 \ Wp2 (um) | 1.800 | 1.850 | 1.900 | 1.950 | 2.000 |
+|---:|---:|---:|---:|---:|---:|
+| 1.600 | 23.13 | 21.25 | 19.54 | 17.99 | 16.56 |
+| 1.650 | 31.91 | 29.90 | 28.06 | 26.36 | 24.80 |
+| 1.700 | 41.90 | 39.67 | 37.66 | 35.85 | 34.20 |
+| 1.750 | 53.05 | 50.84 | 48.92 | 47.04 | 45.23 |
+| 1.800 | 117.31 | 71.57 | 62.59 | 59.60 | 57.33 |
+
+#### Fine pass, tt
+
+| Wp1 \ Wp2 (um) | 1.935 | 1.940 | 1.945 | 1.950 | 1.955 | 1.960 | 1.965 |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.735 | 0.60 | 0.67 | 0.74 | 0.81 | 0.88 | 0.94 | 1.01 |
+| 1.740 | 0.34 | 0.41 | 0.48 | 0.55 | 0.62 | 0.69 | 0.76 |
+| 1.745 | 0.47 | 0.33 | 0.22 | 0.29 | 0.36 | 0.43 | 0.50 |
+| 1.750 | 0.62 | 0.47 | 0.33 | 0.20 | **0.11** | 0.18 | 0.27 |
+| 1.755 | 0.75 | 0.61 | 0.47 | 0.34 | 0.21 | 0.12 | 0.11 |
+| 1.760 | 0.89 | 0.75 | 0.61 | 0.53 | 0.45 | 0.39 | 0.31 |
+| 1.765 | 1.01 | 0.93 | 0.87 | 0.80 | 0.72 | 0.64 | 0.58 |
+
+#### Fine pass, ss
+
+| Wp1 \ Wp2 (um) | 1.935 | 1.940 | 1.945 | 1.950 | 1.955 | 1.960 | 1.965 |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.735 | 44.03 | 43.85 | 43.66 | 43.46 | 43.28 | 43.10 | 42.91 |
+| 1.740 | 45.21 | 45.02 | 44.83 | 44.64 | 44.46 | 44.27 | 44.09 |
+| 1.745 | 46.41 | 46.22 | 46.03 | 45.83 | 45.65 | 45.46 | 45.27 |
+| 1.750 | 47.63 | 47.44 | 47.24 | 47.04 | **46.86** | 46.67 | 46.48 |
+| 1.755 | 48.79 | 48.61 | 48.43 | 48.26 | 48.08 | 47.89 | 47.72 |
+| 1.760 | 49.94 | 49.76 | 49.59 | 49.43 | 49.25 | 49.08 | 48.91 |
+| 1.765 | 51.09 | 50.90 | 50.74 | 50.58 | 50.41 | 50.24 | 50.08 |
