@@ -1,6 +1,7 @@
 # ZORA build and sign-off
 
-CELLS := zr_inv_4 zr_tap_1 zr_fill_1
+# Cells from the cell list of the sign-off configuration
+CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/zora.toml | tr -d '",')
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE := sh scripts/stage.sh
@@ -15,7 +16,7 @@ CHARACTERISED := $(CELLS:%=build/char/%/done)
 LIB_STAMP := build/lib/done
 VERILOG_STAMP := build/verilog/done
 
-.PHONY: all tools views extract char lib verilog signoff signoff-run check test draw commit-views sizing clean
+.PHONY: all tools views extract char lib verilog signoff signoff-run check test draw commit-views sizing compare clean
 
 # A failed cell does not stop the others, and signoff always runs, so every cell gets a result
 CHAIN = status=0; \
@@ -99,9 +100,15 @@ commit-views: views verilog
 	cp build/lib/*.lib lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
-# P/N sizing sweep of zr_inv_4
+# P/N sizing sweeps of zr_inv_4 and the two buffers
 sizing:
 	tclsh sizing/sweep.tcl
+	tclsh sizing/buffer.tcl -cell zr_buf_8 -out build/sizing/zr_buf_8.md
+	tclsh sizing/buffer.tcl -cell zr_clkbuf_16 -out build/sizing/zr_clkbuf_16.md
+
+# Each zr cell beside its kit twin
+compare: views extract
+	tclsh compare/compare.tcl
 
 clean:
 	rm -rf build

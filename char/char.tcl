@@ -802,10 +802,12 @@ proc char::cell {cell count} {
             inputs [dict get $description inputs] outputs [dict get $description outputs] \
             leakage [dict get $leakage $name] slews {} loads {} arcs {} capacitance {} \
             specify [list [lindex $slews $specify_slew] $specify_load_pf] centre [lrange $centre 0 1]]
+        if {[dict exists $description max_load_pf]} {
+            dict set result max_load_pf [dict get $description max_load_pf]
+        }
         if {[llength $axes]} {
             dict set result slews [lindex $axes 0]
             dict set result loads [lindex $axes 1]
-            dict set result max_load_pf [dict get $description max_load_pf]
             dict set result arcs [tables $description $axes $records $name]
             dict set result capacitance [capacitance $description $records $name]
         }

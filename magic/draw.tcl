@@ -2,7 +2,7 @@
 
 # Coordinates are given in microns on the 0.005 um grid.
 proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
     paint $layer
 }
 

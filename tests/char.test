@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
+set scratch [makeDirectory char_scratch]
 
 # Tests of bugs not fixed yet
 
@@ -363,12 +364,12 @@ test char-5.12 {the times of point 0 match the real deck} -body {
 
 # Write an arc deck of two points at a share of the step, and list its tran lines
 proc tran_lines {name share} {
-    set path [makeFile {} $name]
+    set path [makeFile {} $name $::scratch]
     set description [dict create cell zr_inv_4 ports {A VGND VNB VPB VPWR Y} max_load_pf 0.5]
     set arc [dict create input A output Y sense negative_unate]
     set corner [dict create name tt process tt vdd 1.8 temp 25]
     char::arc_deck $path $description $arc {} $corner {{0 0.01 0.0005} {1 1.5 0.5}} $share
-    return [lsearch -all -inline -regexp [split [viewFile $name] \n] {^tran }]
+    return [lsearch -all -inline -regexp [split [viewFile $name $::scratch] \n] {^tran }]
 }
 
 test char-5.13 {a deck run again takes 0.8 of every step and the same stop time} -body {
@@ -393,7 +394,7 @@ proc run_again {rerun} {
     set job [dict merge [arc_job] [dict create arc [dict create input A output Y sense negative_unate] side {} \
         points {0 {0.01 0.0005} 1 {0.01 0.0015}} count 2]]
     set results [dict create [dict get $job deck] {{point 0 aborted {Timestep too small}} {slew 0.01 load 0.0015}}]
-    set folder [file dirname [makeFile {} again_folder.txt]]
+    set folder $::scratch
     try {
         return [char::again $description $folder [list $job] $results 1]
     } finally {

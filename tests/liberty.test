@@ -220,4 +220,30 @@ test liberty-3.9 {the written library gives the specify delays at its comment's 
     lsearch -inline -glob [model_lines $folder zr_inv_4] *=>*
 } -result {        (A => Y) = (0.045, 0.047);}
 
+# Result of a tie cell, which has outputs and no arcs
+proc tie_result {} {
+    return [dict create cell zr_tiehilo_1 corner tt vdd 1.8 temp 25 area 10.0096 \
+        ports {HI LO VGND VNB VPB VPWR} inputs {} outputs {HI 1 LO 0} \
+        leakage {{state {} power 3.7e-8}} slews {} loads {} max_load_pf 0.5 arcs {} \
+        capacitance {} specify {0.1 0.01}]
+}
+
+test liberty-3.10 {a tie cell gets constant outputs with a load limit and no timing} -body {
+    lassign [liberty::library $typical [list [synthetic_result] [tie_result]]] name text
+    set cell [liberty_reader::group [liberty_reader::parse $text] cell zr_tiehilo_1]
+    lmap pin {HI LO} {
+        set group [liberty_reader::group $cell pin $pin]
+        list [liberty_reader::attribute $group function] [liberty_reader::attribute $group max_capacitance] \
+            [llength [liberty_reader::groups $group timing]]
+    }
+} -result {{1 0.5 0} {0 0.5 0}}
+
+test liberty-3.11 {the tie cell's Verilog model drives constants} -body {
+    lassign [liberty::library $typical [list [synthetic_result] [tie_result]]] name text
+    set path [makeFile $text tie.lib $scratch]
+    set folder [file join $scratch tie]
+    verilog::write_all $path $folder
+    lsearch -all -inline -glob [model_lines $folder zr_tiehilo_1] *assign*
+} -result {{    assign HI = 1'b1;} {    assign LO = 1'b0;}}
+
 cleanupTests

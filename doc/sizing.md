@@ -1,6 +1,6 @@
-# Inverter sizing
+# Sizing
 
-This page shows you how the P/N width ratio of `zr_inv_4` was picked and how you rerun the sweep.
+This page shows you how the P/N width ratios of `zr_inv_4`, `zr_buf_8` and `zr_clkbuf_16` were picked and how you rerun the sweeps. `make sizing` runs all three sweeps on the schematic cells.
 
 ## Design
 
@@ -180,6 +180,8 @@ With the long pulse the tt mismatch at k = 1 drops to 1.42 %. The least mismatch
 
 Both stages share one row of fingers in each well, laid out in the pattern of `zr_inv_4` continued to the right. With F fingers in all, the drains are centred at x = 0.69 + 0.92 (k - 1) um for k = 1 to F/2, and the gates 0.215 um either side of each drain. Along the channel the two end sources are 0.265 um long, every drain 0.28 um and every interior source 0.34 um. The diffusion therefore runs from x = 0.135 um to 4.925 um in `zr_buf_8` (10 fingers) and to 8.605 um in `zr_clkbuf_16` (18 fingers). Stage 1 owns the first fingers from the left. The interior source between its last finger and the first finger of stage 2 is shared by the two stages (x = 0.98 to 1.32 um in `zr_buf_8`, 1.90 to 2.24 um in `zr_clkbuf_16`). As in `zr_inv_4`, each finger takes half of a shared region's length into its area and perimeter, and at that boundary each side uses its own width. For example, with Wp1 = 1.5 um and Wp2 = 1.8 um the two pfets next to the boundary get as = 0.255 and 0.306 um², and ps = 1.84 and 2.14 um. Every finger is written as its own instance with `ad`, `as`, `pd` and `ps`, without `nf` or `m`.
 
+The drawn layouts differ from this schematic geometry at the stage boundary. Where the two stages have unequal widths, a diffusion that steps under a shared 0.34 um source would lie closer than 0.25 um to a gate (poly.7 of the kit's rules). The drawing script therefore adds one site between the stages, which widens that source to 0.80 um and moves stage 2 right by 0.46 um. Both chosen pairs have unequal widths, so `zr_buf_8` is 12 sites wide and `zr_clkbuf_16` 20. The section on the extracted netlists below gives the balance of the layouts as drawn.
+
 ### Bench and figure
 
 The bench is the fanout-of-four chain of the inverter sweep built from buffers. The ideal pulse drives a driver buffer whose output is n0, and buffers 1 to 4 carry the pulse from n0 to n4. Every node from n0 to n4 has a fanout of four buffer inputs, the next buffer (a dummy at n4) and three dummies whose outputs are left open. Because a buffer does not invert, the pulse rises first at every node n0 to n4 and falls first at the internal node `mid` of every buffer.
@@ -250,6 +252,28 @@ tclsh sizing/buffer.tcl -cell zr_clkbuf_16 -pair 1.75,1.955 -pulse 1000 -jobs 2 
 ```
 
 The first started at `Sun Dec 20 00:33:31 UTC 2026` and took 47 s, the second started at `Sun Dec 20 00:35:08 UTC 2026` and took 49 s.
+
+### Extracted buffers
+
+The layouts were drawn with the chosen widths and extracted with `signoff extract signoff/zora.toml zr_buf_8 zr_clkbuf_16`. These runs simulate the extracted netlists as drawn.
+
+```
+tclsh sizing/buffer.tcl -cell zr_buf_8 -netlist build/extracted/zr_buf_8.spice -jobs 2 -run zr_buf_8_extracted -out build/sizing/zr_buf_8_extracted.md
+tclsh sizing/buffer.tcl -cell zr_buf_8 -netlist build/extracted/zr_buf_8.spice -jobs 2 -pulse 1000 -run zr_buf_8_extracted_1ns -out build/sizing/zr_buf_8_extracted_1ns.md
+tclsh sizing/buffer.tcl -cell zr_clkbuf_16 -netlist build/extracted/zr_clkbuf_16.spice -jobs 2 -run zr_clkbuf_16_extracted -out build/sizing/zr_clkbuf_16_extracted.md
+tclsh sizing/buffer.tcl -cell zr_clkbuf_16 -netlist build/extracted/zr_clkbuf_16.spice -jobs 2 -pulse 1000 -run zr_clkbuf_16_extracted_1ns -out build/sizing/zr_clkbuf_16_extracted_1ns.md
+```
+
+They started at `Sun Dec 20 00:43:50`, `00:43:25`, `00:44:08` and `00:44:39 UTC 2026` and took 18, 23, 30 and 38 s.
+
+| Cell | Pulse (ps) | A-X rise tt (ps) | A-X fall tt (ps) | Mismatch tt (%) | Worst stage tt | A-X rise ss (ps) | A-X fall ss (ps) | Mismatch ss (%) | Worst stage ss |
+|---|---:|---:|---:|---:|---|---:|---:|---:|---|
+| `zr_buf_8` | 200 | 100.29 | 99.59 | 0.81 | 4a | n/a | n/a | masked at mid4 | n/a |
+| `zr_buf_8` | 1000 | 100.27 | 100.34 | 0.09 | 1b | 148.77 | 142.57 | 13.02 | 4a |
+| `zr_clkbuf_16` | 200 | 99.13 | 98.53 | 0.74 | 4a | n/a | n/a | masked at mid4 | n/a |
+| `zr_clkbuf_16` | 1000 | 99.11 | 99.24 | 0.19 | 3b | 147.10 | 140.64 | 13.20 | 3a |
+
+The wiring of the layouts adds about 11 ps to the buffer's delay at tt and leaves both buffers balanced within 1 % there. At ss the 200 ps pulse dies inside the last buffer of the chain, and with the 1000 ps pulse the worst stage is 13.0 and 13.2 % apart. That is within the 15 % of `chain_mismatch` and above the 10 % goal, as for the schematic.
 
 ### zr_buf_8 sweep
 
