@@ -1,95 +1,119 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797724093
+timestamp 1797728768
 << nwell >>
-rect -38 544 406 1126
+rect -38 544 314 1126
 << pwell >>
-rect 11 11 357 496
+rect 11 11 265 496
 << nmos >>
 rect 80 392 110 476
+rect 166 392 196 476
 << pmos >>
-rect 258 580 288 664
+rect 80 580 110 664
+rect 166 580 196 664
 << ndiff >>
 rect 27 464 80 476
 rect 27 404 35 464
 rect 69 404 80 464
 rect 27 392 80 404
-rect 110 464 163 476
+rect 110 464 166 476
 rect 110 404 121 464
-rect 155 404 163 464
-rect 110 392 163 404
+rect 155 404 166 464
+rect 110 392 166 404
+rect 196 464 249 476
+rect 196 404 207 464
+rect 241 404 249 464
+rect 196 392 249 404
 << pdiff >>
-rect 205 652 258 664
-rect 205 592 213 652
-rect 247 592 258 652
-rect 205 580 258 592
-rect 288 652 341 664
-rect 288 592 299 652
-rect 333 592 341 652
-rect 288 580 341 592
+rect 27 652 80 664
+rect 27 592 35 652
+rect 69 592 80 652
+rect 27 580 80 592
+rect 110 652 166 664
+rect 110 592 121 652
+rect 155 592 166 652
+rect 110 580 166 592
+rect 196 652 249 664
+rect 196 592 207 652
+rect 241 592 249 652
+rect 196 580 249 592
 << ndiffc >>
 rect 35 404 69 464
 rect 121 404 155 464
+rect 207 404 241 464
 << pdiffc >>
-rect 213 592 247 652
-rect 299 592 333 652
+rect 35 592 69 652
+rect 121 592 155 652
+rect 207 592 241 652
 << poly >>
-rect 105 740 288 756
-rect 105 706 121 740
-rect 155 706 288 740
-rect 105 690 288 706
-rect 258 664 288 690
-rect 258 554 288 580
-rect 80 476 110 502
-rect 80 356 110 392
-rect 80 340 263 356
-rect 80 306 213 340
-rect 247 306 263 340
-rect 80 290 263 306
+rect 37 746 110 762
+rect 37 712 47 746
+rect 81 712 110 746
+rect 37 696 110 712
+rect 80 664 110 696
+rect 166 664 196 690
+rect 80 476 110 580
+rect 166 476 196 580
+rect 80 366 110 392
+rect 166 356 196 392
+rect 166 340 239 356
+rect 166 306 195 340
+rect 229 306 239 340
+rect 166 290 239 306
 << polycont >>
-rect 121 706 155 740
-rect 213 306 247 340
+rect 47 712 81 746
+rect 195 306 229 340
 << locali >>
-rect 299 1069 333 1071
-rect 121 740 155 756
-rect 35 464 69 480
-rect 35 53 69 404
-rect 121 464 155 706
-rect 121 388 155 404
-rect 213 652 247 668
-rect 213 340 247 592
-rect 299 652 333 1035
-rect 299 576 333 592
-rect 213 290 247 306
-rect 35 17 69 19
+rect 121 1069 155 1071
+rect 35 746 81 762
+rect 35 712 47 746
+rect 35 696 81 712
+rect 35 652 69 696
+rect 35 576 69 592
+rect 121 652 155 1035
+rect 121 576 155 592
+rect 207 652 253 900
+rect 241 592 253 652
+rect 207 576 253 592
+rect 23 464 69 480
+rect 23 404 35 464
+rect 23 170 69 404
+rect 121 464 155 480
+rect 121 53 155 404
+rect 207 464 241 480
+rect 207 356 241 404
+rect 195 340 241 356
+rect 229 306 241 340
+rect 195 290 241 306
+rect 121 17 155 19
 << viali >>
-rect 299 1035 333 1069
-rect 35 19 69 53
+rect 121 1035 155 1069
+rect 121 19 155 53
 << metal1 >>
-rect 0 1069 368 1184
-rect 0 1035 299 1069
-rect 333 1035 368 1069
-rect 0 992 368 1035
-rect 0 53 368 96
-rect 0 19 35 53
-rect 69 19 368 53
-rect 0 -96 368 19
+rect 0 1069 276 1184
+rect 0 1035 121 1069
+rect 155 1035 276 1069
+rect 0 992 276 1035
+rect 0 53 276 96
+rect 0 19 121 53
+rect 155 19 276 53
+rect 0 -96 276 19
 << labels >>
-flabel metal1 0 -96 368 96 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -96 276 96 0 FreeSans 160 0 0 0 VGND
 port 3 nsew ground bidirectional
 flabel pwell 12 108 24 124 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell 4 556 20 572 0 FreeSans 160 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel metal1 0 992 368 1184 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 992 276 1184 0 FreeSans 160 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 213 290 247 668 0 FreeSans 160 0 0 0 HI
+flabel locali 207 576 253 900 0 FreeSans 160 0 0 0 HI
 port 1 nsew signal output
-flabel locali 121 388 155 756 0 FreeSans 160 0 0 0 LO
+flabel locali 23 170 69 480 0 FreeSans 160 0 0 0 LO
 port 2 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 368 1088
+string FIXED_BBOX 0 0 276 1088
 string generator magic/draw/zr_tiehilo_1.tcl
 string LEFclass CORE
 string LEFsite zr_site

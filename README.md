@@ -24,8 +24,9 @@ through `PATH` and `PDK_ROOT`. `make` stops with a message if one of them is mis
 Other targets run one step each: `make views`, `make extract` (the netlists that `signoff extract`
 writes), `make char` (characterisation), `make lib` (Liberty), `make verilog` (models with specify blocks),
 `make signoff`, `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
-scripts), `make commit-views` (copy the rebuilt LEF, Liberty and Verilog over the committed ones) and
-`make sizing` (the P/N sweep of `zr_inv_4`).
+scripts), `make commit-views` (copy the rebuilt LEF, Liberty and Verilog over the committed ones),
+`make sizing` (the P/N sweeps of `zr_inv_4` and the two buffers) and `make compare` (each zr cell beside
+its twin in the kit's `sky130_fd_sc_hd` library).
 
 ## Row template
 
@@ -49,15 +50,38 @@ check reads. It is a locked copy and is never edited here.
 | Cell | Function | Size (sites) | Area (um2) | Devices |
 |---|---|---|---|---|
 | `zr_inv_4` | Y = !A | 5 | 12.51 | 4 x nfet 0.65/0.15, 4 x pfet 1.835/0.15 |
+| `zr_buf_8` | X = A | 12 | 30.03 | input stage 2 x nfet 0.65, 2 x pfet 1.735; output stage 8 x nfet 0.65, 8 x pfet 1.645 |
+| `zr_clkbuf_16` | X = A, balanced for clock trees | 20 | 50.05 | input stage 4 x nfet 0.65, 4 x pfet 1.75; output stage 14 x nfet 0.745, 14 x pfet 1.955 |
+| `zr_tiehilo_1` | HI = 1, LO = 0 | 3 | 7.51 | 2 x nfet 0.42, 2 x pfet 0.42, one of each diode-connected |
 | `zr_tap_1` | ties nwell to VPWR and substrate to VGND | 1 | 2.50 | none |
 | `zr_fill_1` | filler | 1 | 2.50 | none |
 
 The areas are the `CELL.area_um2` figures that `signoff run signoff/zora.toml` printed for this tree.
-At tt, with a 53 ps input transition and a 50 fF load, `zr_inv_4` gives 66.1 ps rising and 70.0 ps falling,
-and its input A is 13.5 fF (`lib/zora_tt_025C_1v80.lib`). The P/N
-ratio of `zr_inv_4` is set for equal rise and fall at tt at a fanout of four. On the extracted netlist the
-worst chain stage is 4.31% apart at tt with the 200 ps pulse, and 7.41% at ss with a 1000 ps pulse, because
-the 200 ps pulse dies in the chain at ss. `doc/sizing.md` gives the sweeps and the commands that made them.
+The figures below are at tt, with a 53 ps input transition and a 50 fF load, from the run of
+`make compare` that `doc/compare.md` names, and they agree with `lib/zora_tt_025C_1v80.lib` within 0.3%.
+
+| Cell | Rising output (ps) | Falling output (ps) | Input A (fF) | Leakage, mean (nW) |
+|---|---:|---:|---:|---:|
+| `zr_inv_4` | 66.1 | 70.0 | 13.5 | 1.28 |
+| `zr_buf_8` | 118.1 | 123.6 | 6.6 | 3.04 |
+| `zr_clkbuf_16` | 104.2 | 109.1 | 13.2 | 5.86 |
+
+Every inverting stage is sized for equal rise and fall at tt at a fanout of four. On the extracted
+netlists the worst chain stage is 4.31% (`zr_inv_4`), 0.81% (`zr_buf_8`) and 0.74% (`zr_clkbuf_16`) apart at
+tt with the 200 ps pulse, and 7.41%, 13.02% and 13.20% at ss with a 1000 ps pulse, because the 200 ps pulse
+dies in the chain at ss. `doc/sizing.md` gives the sweeps and the commands that made them, and
+`doc/compare.md` sets every cell beside its kit twin.
+
+The two buffers place both stages in one row of fingers, with the drains on x tracks two sites apart and
+the gates strapped below the nfet row. The input stage's drains are joined by a met1 strap at the seam,
+which drops to a poly contact under the first output drain. The output drains are joined by a met1 strap
+across the pfet row. Stages of unequal widths get one site between them, so that the diffusion steps at
+least 0.25 um from either gate. In the tie cell a diode-connected nfet holds the gate net of the HI pfet
+low, and a diode-connected pfet holds the gate net of the LO nfet high, so no gate is tied to a rail and
+the cell has one stable state. `tests/cells.test` powers it up and also starts it with every node flipped,
+and both outputs are at their rails within 5 ns at tt and ss. A first design with the two output devices
+cross-coupled had not returned from the flipped start after 100 us at tt, in a run of a similar deck outside
+the tree, so it was replaced.
 
 ### Ports
 
@@ -65,8 +89,14 @@ the 200 ps pulse dies in the chain at ss. `doc/sizing.md` gives the sweeps and t
 |---|---|---|---|
 | `zr_inv_4` | A | input | li1, x = 0.69 um, below the nfet row |
 | `zr_inv_4` | Y | output | li1, x = 0.69 um and 1.61 um, joined by a met1 strap at y = 2.55 um |
+| `zr_buf_8` | A | input | li1, x = 0.69 um, below the nfet row |
+| `zr_buf_8` | X | output | li1, x = 2.07, 2.99, 3.91 and 4.83 um, joined by a met1 strap at y = 3.57 um |
+| `zr_clkbuf_16` | A | input | li1, x = 0.69 um, below the nfet row |
+| `zr_clkbuf_16` | X | output | li1, x = 2.99 to 8.51 um every 0.92 um (7 columns), joined by a met1 strap at y = 3.57 um |
+| `zr_tiehilo_1` | HI | output | li1, x = 1.15 um, on the pfet row |
+| `zr_tiehilo_1` | LO | output | li1, x = 0.23 um, on the nfet row |
 | all | VPWR, VGND | supply | met1 rails |
-| `zr_inv_4`, `zr_fill_1` | VPB, VNB | body | nwell, pwell |
+| all but `zr_tap_1` | VPB, VNB | body | nwell, pwell |
 
 `zr_tap_1` has no VPB or VNB port, because its taps join the wells to VPWR and VGND.
 
@@ -112,7 +142,7 @@ testbenches, the energy definition, the results of `zr_inv_4` and the run times.
 
 ## Sign-off status
 
-The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass for all three cells:
+The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass for all six cells:
 
 | Check | Result |
 |---|---|
@@ -146,6 +176,7 @@ faults are in `tests/faults/`.
 
 | File | Content |
 |---|---|
-| `doc/sizing.md` | the P/N sweep of `zr_inv_4` on the schematic and on the extracted netlist |
+| `doc/sizing.md` | the P/N sweeps of `zr_inv_4`, `zr_buf_8` and `zr_clkbuf_16` on the schematics and the extracted netlists |
+| `doc/compare.md` | each zr cell beside its kit twin: delay, slew, energy, input capacitance, leakage and area at tt and ss |
 | `doc/characterisation.md` | the characteriser, its testbenches, results, accuracy and run times |
 | `doc/design_review.rst` | the findings of the design reviews and what covers each |

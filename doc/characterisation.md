@@ -48,8 +48,21 @@ states and that `signoff` uses by default.
 A side input is held at each value that lets the arc through, each in a deck of its own, and every table
 holds the slowest side state at each point, as a `when`-less arc must. The output must be within 1% of its
 rail at the end of each window, the slew must be positive and the input charge must have the sign of its
-edge. A failed measure, a missing or garbled result line, an aborted analysis or a deck that reports fewer
-points than it was given stops the run with the deck's name.
+edge. A failed measure, a missing or garbled result line or a deck that reports fewer points than it was
+given stops the run with the deck's name.
+
+ngspice now and then gives up with "Timestep too small" at a corner of the input ramp or at the stop time,
+and the analysis of that point then ends a hair early. The runner hands such an abort to the check of the
+point's result line. The characteriser writes the aborted points into a second deck with the largest step
+cut to 0.8 of its value, runs them again, and puts the new records in place of the aborted ones. A point
+that aborts a second time stops the run. In the characterisation behind the committed Liberty, three
+points were run again at both corners, and each passed on its second run:
+
+| Cell | Input transition | Load |
+|---|---|---|
+| `zr_buf_8` | 1.5 ns | 2.81 fF |
+| `zr_buf_8` | 0.802 ns | 3.75 fF |
+| `zr_clkbuf_16` | 0.988 ns | 2.81 fF |
 
 The window after each edge is twice the ramp plus 0.3 ns plus 4 ns scaled by the load's share of
 `max_load_pf`. The largest time step is a twentieth of the faster of the ramp and an output edge estimated
@@ -154,3 +167,9 @@ The median error of these eight items is 0.09%. In the same run the pin capacita
 
 In the clean-clone CI run of commit `65d8a35` the whole characterisation stage (`zr_inv_4`, `zr_tap_1`,
 `zr_fill_1`, Liberty and Verilog) took 70 s of the 124 s test stage.
+
+With the six central cells, `make verilog` after a change to `char/char.tcl` characterised every cell
+again and wrote both Liberty files and the models in 440 s of wall time on all 8 cores (the run that
+made the Liberty of commit `b0dd216`, with no other simulation running). The buffers take the most:
+`tclsh char/char.tcl -jobs 5` took 209 s for `zr_buf_8` and 369 s for `zr_clkbuf_16`, two passes each
+(169 and 306 points a corner), while a sizing sweep held three more cores.

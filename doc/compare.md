@@ -56,13 +56,15 @@ is more than 10% of the supply from its level.
 ## Running it
 
 ```
+make compare
 tclsh compare/compare.tcl ?-jobs N? ?PAIR ...?
 ```
 
 PAIR is a zr cell name from the table above. Without one, the bench runs every pair whose zr cell has a
-folder in `cells/` and prints the others as not run. `-jobs` sets how many decks run at once (default: one a core).
-Before a run you need `make views extract` for the zr netlists and LEFs, and the zr cell in
-`lib/zora_tt_025C_1v80.lib` for the Liberty cross-check. Do not start two runs in one worktree at the same
+folder in `cells/` and prints the others as not run. `-jobs` sets how many decks run at once (default: one
+a core). `make compare` builds the zr netlists and LEFs first and runs every pair. Run alone, the script
+needs `make views extract` before it, and the zr cell in `lib/zora_tt_025C_1v80.lib` for the Liberty
+cross-check. Do not start two runs in one worktree at the same
 time, because both move the kit netlists out of `build/extracted/`.
 
 | File | Content |
@@ -92,22 +94,21 @@ from the bench. The characteriser keeps that within half of `signoff`'s arc bar 
 table points, and 3% lies just above it. The rise and fall delays of `zr_inv_4` are 5.9% apart at this
 point, so a swap of the two misses by more than the bound on each delay and by 12% on the ratio.
 
-The kit's Liberty comes from another extraction. In the run below, the kit inverter is within 4.3% of it.
-A trial that ran the bench procedures at tt on the kit's own `buf_8` and `clkbuf_16` netlists (a script
-outside the tree, started Sat Dec 19 23:57:14 UTC 2026) found both buffers faster than their Liberty, by
-6.2 to 15.1%. A 20% bound passes these and still catches a factor of 2 (+100% or -50%). It does not catch a
-swap of the buffers' delays, which are within 15% of each other, so the rise/fall ratio is held too. An
-extraction difference that slows both edges cancels in the ratio, which was within 6.3% of the Liberty
-for all three kit cells. A swap moves the ratio r to 1/r, off by 1/r<sup>2</sup> - 1, which the 10% bound
-catches for any cell whose delays differ by more than 5%. For the buffers in the trial that is 18% and 23%.
+The kit's Liberty comes from another extraction. In the run below, the kit's cells are between 4.3% slower
+and 15.1% faster than their Liberty, the buffers faster on both edges. A 20% bound passes these and still
+catches a factor of 2 (+100% or -50%). It does not catch a swap of the buffers' delays, which are within
+15% of each other, so the rise/fall ratio is held too. An extraction difference that slows both edges cancels
+in the ratio, which was within 6.3% of the Liberty for all three kit cells. A swap moves the ratio r to 1/r,
+off by 1/r<sup>2</sup> - 1, which the 10% bound catches for any cell whose delays differ by more than 5%. For
+the kit's buffers in the run below that is 31% and 41%.
 
 ## Results
 
-Run `tclsh compare/compare.tcl` on commit `594c015`, started Sat Dec 19 23:58:12 UTC 2026, run time 14 s
-(two decks, both at once). Only `zr_inv_4` is in `cells/` yet, so the other three pairs were not run. Each ratio is
-zr/kit. The zr cell is 16 tracks high against the kit's 8, so at the same width it has twice the area.
+Run `tclsh compare/compare.tcl` on the tree of this page, started Sun Dec 20 01:07:22 UTC 2026, run time
+26 s (eight decks, all at once). Each ratio is zr/kit. The zr cells are 16 tracks high against the kit's 8,
+so at the same width they take twice the area.
 
-### zr_inv_4 and sky130_fd_sc_hd__inv_4
+### `zr_inv_4` and `sky130_fd_sc_hd__inv_4`
 
 | Figure | tt zr | tt kit | tt zr/kit | ss zr | ss kit | ss zr/kit |
 |---|---:|---:|---:|---:|---:|---:|
@@ -130,6 +131,59 @@ zr/kit. The zr cell is 16 tracks high against the kit's 8, so at the same width 
 | rise energy at 4 x zr A (fJ) | 37.29 | 25.74 | 1.45 | 30.11 | 20.93 | 1.44 |
 | fall energy at 4 x zr A (fJ) | -10.54 | -4.33 | 2.44 | -7.24 | -2.88 | 2.52 |
 
+### `zr_buf_8` and `sky130_fd_sc_hd__buf_8`
+
+| Figure | tt zr | tt kit | tt zr/kit | ss zr | ss kit | ss zr/kit |
+|---|---:|---:|---:|---:|---:|---:|
+| area (um2) | 30.03 | 15.01 | 2.00 | 30.03 | 15.01 | 2.00 |
+| leakage, A = 0 (nW) | 4.84 | 0.0223 | 217.16 | 23.7 | 0.0296 | 801.65 |
+| leakage, A = 1 (nW) | 1.24 | 0.00979 | 126.93 | 6.05 | 0.0487 | 124.26 |
+| leakage, mean (nW) | 3.04 | 0.016 | 189.64 | 14.9 | 0.0391 | 380.35 |
+| A capacitance (fF) | 6.64 | 7.34 | 0.90 | 6.55 | 7.19 | 0.91 |
+| rise delay at 50 fF (ps) | 118.1 | 122.2 | 0.97 | 166.0 | 174.3 | 0.95 |
+| fall delay at 50 fF (ps) | 123.6 | 140.0 | 0.88 | 166.8 | 196.8 | 0.85 |
+| rise slew at 50 fF (ps) | 45.2 | 78.2 | 0.58 | 62.3 | 109.0 | 0.57 |
+| fall slew at 50 fF (ps) | 41.7 | 44.1 | 0.94 | 61.2 | 65.4 | 0.94 |
+| rise energy at 50 fF (fJ) | 62.19 | 46.70 | 1.33 | 50.63 | 38.48 | 1.32 |
+| fall energy at 50 fF (fJ) | 79.20 | 70.40 | 1.12 | 63.42 | 56.16 | 1.13 |
+| load 4 x zr A (fF) | 26.57 | 26.57 | 1.00 | 26.18 | 26.18 | 1.00 |
+| rise delay at 4 x zr A (ps) | 105.8 | 99.7 | 1.06 | 148.4 | 142.3 | 1.04 |
+| fall delay at 4 x zr A (ps) | 110.7 | 126.4 | 0.88 | 147.8 | 176.5 | 0.84 |
+| rise slew at 4 x zr A (ps) | 32.5 | 48.1 | 0.68 | 45.7 | 67.3 | 0.68 |
+| fall slew at 4 x zr A (ps) | 30.1 | 32.5 | 0.93 | 43.1 | 47.0 | 0.92 |
+| rise energy at 4 x zr A (fJ) | 61.08 | 45.33 | 1.35 | 49.65 | 37.39 | 1.33 |
+| fall energy at 4 x zr A (fJ) | 77.20 | 68.95 | 1.12 | 61.64 | 54.97 | 1.12 |
+
+### `zr_clkbuf_16` and `sky130_fd_sc_hd__clkbuf_16`
+
+| Figure | tt zr | tt kit | tt zr/kit | ss zr | ss kit | ss zr/kit |
+|---|---:|---:|---:|---:|---:|---:|
+| area (um2) | 50.05 | 25.02 | 2.00 | 50.05 | 25.02 | 2.00 |
+| leakage, A = 0 (nW) | 9.22 | 0.0436 | 211.57 | 43.6 | 0.0284 | 1534.54 |
+| leakage, A = 1 (nW) | 2.5 | 0.0118 | 212.03 | 12.1 | 0.0181 | 669.54 |
+| leakage, mean (nW) | 5.86 | 0.0277 | 211.67 | 27.9 | 0.0233 | 1198.08 |
+| A capacitance (fF) | 13.18 | 8.17 | 1.61 | 12.99 | 8.00 | 1.62 |
+| rise delay at 50 fF (ps) | 104.2 | 129.5 | 0.80 | 146.5 | 200.1 | 0.73 |
+| fall delay at 50 fF (ps) | 109.1 | 153.5 | 0.71 | 145.6 | 221.9 | 0.66 |
+| rise slew at 50 fF (ps) | 31.1 | 51.1 | 0.61 | 44.0 | 75.2 | 0.58 |
+| fall slew at 50 fF (ps) | 28.7 | 43.6 | 0.66 | 41.2 | 68.1 | 0.60 |
+| rise energy at 50 fF (fJ) | 124.29 | 83.27 | 1.49 | 100.90 | 67.62 | 1.49 |
+| fall energy at 50 fF (fJ) | 153.14 | 104.61 | 1.46 | 122.43 | 83.25 | 1.47 |
+| load 4 x zr A (fF) | 52.73 | 52.73 | 1.00 | 51.96 | 51.96 | 1.00 |
+| rise delay at 4 x zr A (ps) | 105.0 | 130.9 | 0.80 | 147.3 | 201.7 | 0.73 |
+| fall delay at 4 x zr A (ps) | 109.9 | 154.8 | 0.71 | 146.4 | 223.3 | 0.66 |
+| rise slew at 4 x zr A (ps) | 31.8 | 52.7 | 0.60 | 44.6 | 76.8 | 0.58 |
+| fall slew at 4 x zr A (ps) | 29.4 | 44.7 | 0.66 | 41.9 | 69.4 | 0.60 |
+| rise energy at 4 x zr A (fJ) | 124.43 | 83.44 | 1.49 | 101.00 | 67.72 | 1.49 |
+| fall energy at 4 x zr A (fJ) | 153.43 | 104.84 | 1.46 | 122.62 | 83.39 | 1.47 |
+
+### `zr_tiehilo_1` and `sky130_fd_sc_hd__conb_1`
+
+| Figure | tt zr | tt kit | tt zr/kit | ss zr | ss kit | ss zr/kit |
+|---|---:|---:|---:|---:|---:|---:|
+| area (um2) | 7.51 | 3.75 | 2.00 | 7.51 | 3.75 | 2.00 |
+| leakage, mean (nW) | -7.34e-08 | 0 | n/a | 4.44e-08 | 0 | n/a |
+
 ### Liberty cross-check at tt
 
 | Cell | Figure | ngspice | Liberty | Error | Bound | Result |
@@ -140,10 +194,30 @@ zr/kit. The zr cell is 16 tracks high against the kit's 8, so at the same width 
 | `sky130_fd_sc_hd__inv_4` | rise | 131.8 ps | 130.5 ps | +1.0% | 20% | inside |
 | `sky130_fd_sc_hd__inv_4` | fall | 68.0 ps | 71.1 ps | -4.3% | 20% | inside |
 | `sky130_fd_sc_hd__inv_4` | rise/fall | 1.938 | 1.836 | +5.5% | 10% | inside |
+| `zr_buf_8` | rise | 118.1 ps | 117.9 ps | +0.2% | 3% | inside |
+| `zr_buf_8` | fall | 123.6 ps | 123.2 ps | +0.3% | 3% | inside |
+| `zr_buf_8` | rise/fall | 0.956 | 0.956 | +0.0% | 3% | inside |
+| `sky130_fd_sc_hd__buf_8` | rise | 122.2 ps | 137.2 ps | -10.9% | 20% | inside |
+| `sky130_fd_sc_hd__buf_8` | fall | 140.0 ps | 149.2 ps | -6.2% | 20% | inside |
+| `sky130_fd_sc_hd__buf_8` | rise/fall | 0.873 | 0.919 | -5.0% | 10% | inside |
+| `zr_clkbuf_16` | rise | 104.2 ps | 103.8 ps | +0.3% | 3% | inside |
+| `zr_clkbuf_16` | fall | 109.1 ps | 108.7 ps | +0.3% | 3% | inside |
+| `zr_clkbuf_16` | rise/fall | 0.955 | 0.955 | +0.0% | 3% | inside |
+| `sky130_fd_sc_hd__clkbuf_16` | rise | 129.5 ps | 152.5 ps | -15.1% | 20% | inside |
+| `sky130_fd_sc_hd__clkbuf_16` | fall | 153.5 ps | 169.5 ps | -9.4% | 20% | inside |
+| `sky130_fd_sc_hd__clkbuf_16` | rise/fall | 0.843 | 0.900 | -6.3% | 10% | inside |
 
-The zr inverter is as fast as the kit's on the falling output and twice as fast on the rising one, because
-its four pfets are 1.835 um wide and of standard threshold, against 1 um and high threshold in the kit. The
-same pfets give it 1.41 times the input capacitance and, with A high, over 200 times the leakage.
+The tie pair has no input, so only its area and leakage are compared. Its leakage is the noise of the
+operating point, a few times 1e-8 nW of either sign, because no path joins VPWR to VGND through a channel.
+The kit's `conb_1` ties its outputs through two poly resistors and has no leakage path at all.
+
+The zr cells trade area and leakage for speed. Their pfets are of standard threshold and up to twice as wide
+as the kit's high-threshold ones, so the zr inverter and buffers rise up to twice as fast, and their mean
+leakage is 190 to 220 times the kit's at tt and 380 to 1200 times at ss. With A low the inverter leaks as
+little as the kit's, because then only its nfets are off. At 50 fF `zr_buf_8` is 3% (rise) and 12% (fall)
+faster than the kit's `buf_8` at tt and draws 6.64 fF at its input against 7.34 fF. `zr_clkbuf_16` is 20 to
+34% faster than `clkbuf_16` with 1.6 times its input capacitance, and its two edges are 4.6% apart at tt and
+0.6% at ss, where the kit's are 17 and 10% apart.
 
 ## Tests
 
