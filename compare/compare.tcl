@@ -30,8 +30,20 @@ namespace eval compare {
     variable slew_low 0.2
     variable slew_high 0.8
 
-    # Liberty cross-check at tt, percent off the interpolated table for each delay and the rise/fall ratio
-    variable bounds {zr {delay 3.0 ratio 3.0} kit {delay 20.0 ratio 10.0}}
+    # Liberty cross-check at tt, percent off the table, by side and figure
+    variable bounds {
+        zr {delay 3.0 delay_ratio 3.0 slew 4.0 slew_ratio 4.0 energy 5.0 energy_ratio 5.0 capacitance 2.0 leakage 5.0}
+        kit {delay 20.0 delay_ratio 10.0 capacitance 20.0}
+    }
+
+    # Liberty group, table name and scale to ps or fJ of each two-edge figure
+    variable tables {
+        delay {timing cell_%s 1e3}
+        slew {timing %s_transition 1e3}
+        energy {internal_power %s_power 1e3}
+    }
+
+    # kit views
     variable kit_liberty {sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib}
     variable kit_lef {sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef}
 
@@ -622,70 +634,187 @@ proc compare::liberty_cell {path cell} {
     return [liberty_reader::group $library cell $cell]
 }
 
-# Interpolate the cell_rise or cell_fall table of an arc, ns
-proc compare::liberty_delay {path cell input output edge slew load} {
+# Group of an arc from INPUT to OUTPUT: timing or internal_power
+proc compare::arc_group {cell_group input output type} {
+    set pin [liberty_reader::group $cell_group pin $output]
+    set found {}
+    foreach candidate [liberty_reader::groups $pin $type] {
+        if {[liberty_reader::attribute $candidate related_pin ""] eq $input} {
+            lappend found $candidate
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] $type groups from $input to $output"
+    }
+    return [lindex $found 0]
+}
+
+# Interpolate one table of an arc, in the Liberty's units
+proc compare::liberty_arc {path cell input output type name slew load} {
     set group [liberty_cell $path $cell]
     if {[catch {
-        set pin [liberty_reader::group $group pin $output]
-        set timing {}
-        foreach candidate [liberty_reader::groups $pin timing] {
-            if {[liberty_reader::attribute $candidate related_pin ""] eq $input} {
-                lappend timing $candidate
-            }
+        set arc [arc_group $group $input $output $type]
+        if {![llength [liberty_reader::groups $arc $name]]} {
+            error "no $name table from $input to $output"
         }
-        if {[llength $timing] != 1} {
-            error "[llength $timing] timing groups from $input to $output"
-        }
-        set table [liberty_reader::group [lindex $timing 0] cell_$edge]
-        lassign [liberty_reader::table $table] slews loads rows
+        lassign [liberty_reader::table [liberty_reader::group $arc $name]] slews loads rows
     } message]} {
         error "compare: $cell: $message in $path"
     }
     return [arcs::interpolate $slews $loads $rows $slew $load]
 }
 
-# Hold the measured delays of one cell and their ratio against its Liberty; MEASURED maps rise and fall to ps
-proc compare::liberty_rows {path cell input output measured slew load bounds} {
-    set rows {}
+# Interpolate the cell_rise or cell_fall table of an arc, ns
+proc compare::liberty_delay {path cell input output edge slew load} {
+    return [liberty_arc $path $cell $input $output timing cell_$edge $slew $load]
+}
+
+# Read a number attribute of a group
+proc compare::liberty_number {path cell group name where} {
+    set value [liberty_reader::attribute $group $name ""]
+    if {$value eq ""} {
+        error "compare: $cell: no $name $where in $path"
+    }
+    if {![string is double -strict $value]} {
+        error "compare: $cell: cannot read $name '$value' $where in $path"
+    }
+    return $value
+}
+
+# Capacitance of an input pin, pF
+proc compare::liberty_capacitance {path cell input} {
+    set group [liberty_cell $path $cell]
+    if {[catch {liberty_reader::group $group pin $input} pin]} {
+        error "compare: $cell: $pin in $path"
+    }
+    return [liberty_number $path $cell $pin capacitance "on pin $input"]
+}
+
+# Mean leakage of a cell, nW
+proc compare::liberty_leakage {path cell} {
+    return [liberty_number $path $cell [liberty_cell $path $cell] cell_leakage_power "in the cell"]
+}
+
+# One row of the cross-check. The error is taken against the table's magnitude, because fall energy can be negative.
+proc compare::check_row {cell kind figure value table bound} {
+    set error [expr {($value - $table) / abs($table) * 100.0}]
+    if {abs($error) < 0.05} {
+        set error 0.0
+    }
+    return [dict create cell $cell kind $kind figure $figure measured $value table $table error $error \
+        bound $bound inside [expr {abs($error) <= $bound}]]
+}
+
+# Hold both edges of one kind and their ratio against the arc's tables; MEASURED maps rise and fall to ps or fJ
+proc compare::edge_rows {path cell input output kind measured slew load bound ratio_bound} {
+    variable tables
+    lassign [dict get $tables $kind] type pattern scale
     set values {}
     foreach edge {rise fall} {
         if {![dict exists $measured $edge]} {
-            error "compare: $cell: no measured $edge delay"
+            error "compare: $cell: no measured $edge $kind"
         }
-        set table [expr {[liberty_delay $path $cell $input $output $edge $slew $load] * 1e3}]
-        if {$table <= 0} {
-            error "compare: $cell: Liberty $edge delay $table ps in $path"
+        set table [expr {[liberty_arc $path $cell $input $output $type [format $pattern $edge] $slew $load] * $scale}]
+        if {$kind eq "energy" ? $table == 0 : $table <= 0} {
+            error "compare: $cell: Liberty $edge $kind $table in $path"
         }
         dict set values $edge [list [dict get $measured $edge] $table]
     }
     lassign [dict get $values rise] rise rise_table
     lassign [dict get $values fall] fall fall_table
-    dict set values rise/fall [list [expr {$rise / $fall}] [expr {$rise_table / $fall_table}]]
+    if {$fall == 0} {
+        error "compare: $cell: measured fall $kind of 0"
+    }
+    dict set values rise/fall [list [expr {double($rise) / $fall}] [expr {$rise_table / $fall_table}]]
+    set rows {}
     dict for {figure pair} $values {
         lassign $pair value table
-        set bound [dict get $bounds [expr {$figure eq "rise/fall" ? "ratio" : "delay"}]]
-        set error [expr {($value - $table) / $table * 100.0}]
-        if {abs($error) < 0.05} {
-            set error 0.0
-        }
-        lappend rows [dict create cell $cell figure $figure measured $value table $table error $error \
-            bound $bound inside [expr {abs($error) <= $bound}]]
+        lappend rows [check_row $cell $kind $figure $value $table [expr {$figure eq "rise/fall" ? $ratio_bound : $bound}]]
     }
     return $rows
 }
 
-# Show a delay in ps, or a ratio
+# Hold the measured delays of one cell and their ratio against its Liberty; MEASURED maps rise and fall to ps
+proc compare::liberty_rows {path cell input output measured slew load bounds} {
+    return [edge_rows $path $cell $input $output delay $measured $slew $load \
+        [dict get $bounds delay] [dict get $bounds ratio]]
+}
+
+# Hold the A capacitance of one cell against its Liberty, fF
+proc compare::capacitance_row {path cell input measured bound} {
+    set table [expr {[liberty_capacitance $path $cell $input] * 1e3}]
+    if {$table <= 0} {
+        error "compare: $cell: Liberty capacitance $table fF on pin $input in $path"
+    }
+    return [check_row $cell capacitance $input $measured $table $bound]
+}
+
+# Hold the mean leakage of one cell against its Liberty, nW
+proc compare::leakage_row {path cell measured bound} {
+    set table [liberty_leakage $path $cell]
+    if {$table <= 0} {
+        error "compare: $cell: Liberty leakage $table nW in $path"
+    }
+    return [check_row $cell leakage mean $measured $table $bound]
+}
+
+# Every row of one cell that BOUNDS names, from the figures of its side at the fixed load
+proc compare::liberty_checks {path cell entry figures bounds slew load} {
+    set input [dict get $entry input]
+    set output [dict get $entry output]
+    set rows {}
+    foreach kind {delay slew energy} {
+        if {![dict exists $bounds $kind]} {
+            continue
+        }
+        set measured {}
+        foreach edge {rise fall} {
+            if {[dict exists $figures fixed ${edge}_$kind]} {
+                dict set measured $edge [dict get $figures fixed ${edge}_$kind]
+            }
+        }
+        lappend rows {*}[edge_rows $path $cell $input $output $kind $measured $slew $load \
+            [dict get $bounds $kind] [dict get $bounds ${kind}_ratio]]
+    }
+    foreach {kind key} {capacitance capacitance leakage mean} {
+        if {![dict exists $bounds $kind]} {
+            continue
+        }
+        if {![dict exists $figures $key]} {
+            error "compare: $cell: no measured $kind"
+        }
+        if {$kind eq "capacitance"} {
+            lappend rows [capacitance_row $path $cell $input [dict get $figures $key] [dict get $bounds $kind]]
+        } else {
+            lappend rows [leakage_row $path $cell [dict get $figures $key] [dict get $bounds $kind]]
+        }
+    }
+    return $rows
+}
+
+# Show a figure with its unit, or a ratio
 proc compare::quantity {row field} {
     set value [dict get $row $field]
     if {[dict get $row figure] eq "rise/fall"} {
         return [format %.3f $value]
     }
-    return [format "%.1f ps" $value]
+    switch -- [dict get $row kind] {
+        delay - slew {return [format "%.1f ps" $value]}
+        energy {return [format "%.2f fJ" $value]}
+        capacitance {return [format "%.2f fF" $value]}
+        leakage {return [format "%.4g nW" $value]}
+    }
+    error "compare: no unit for [dict get $row kind]"
+}
+
+# Name the figure of a row
+proc compare::label {row} {
+    return "[dict get $row figure] [dict get $row kind]"
 }
 
 # Describe one row of the Liberty cross-check
 proc compare::liberty_line {row} {
-    return [format "%s %s %s, Liberty %s, %+.1f%%, bound %g%%" [dict get $row cell] [dict get $row figure] \
+    return [format "%s %s %s, Liberty %s, %+.1f%%, bound %g%%" [dict get $row cell] [label $row] \
         [quantity $row measured] [quantity $row table] [dict get $row error] [dict get $row bound]]
 }
 
@@ -707,7 +836,7 @@ proc compare::liberty_table {rows} {
     set lines [list "| Cell | Figure | ngspice | Liberty | Error | Bound | Result |" "|---|---|---:|---:|---:|---:|---|"]
     foreach row $rows {
         lappend lines [format "| `%s` | %s | %s | %s | %+.1f%% | %g%% | %s |" \
-            [dict get $row cell] [dict get $row figure] [quantity $row measured] [quantity $row table] \
+            [dict get $row cell] [label $row] [quantity $row measured] [quantity $row table] \
             [dict get $row error] [dict get $row bound] [expr {[dict get $row inside] ? "inside" : "outside"}]]
     }
     return $lines
@@ -768,7 +897,7 @@ proc compare::run {names corners folder count} {
         summary $name $corner $collected
     }
 
-    # Delays at tt against each Liberty
+    # Figures at tt against each Liberty
     set checks {}
     if {"tt" in [lmap corner $corners {dict get $corner name}]} {
         foreach name $names {
@@ -778,15 +907,12 @@ proc compare::run {names corners folder count} {
             }
             set paths [dict get $descriptions $name paths]
             foreach side {zr kit} liberty [list [dict get $paths zr_liberty] [kit_path $kit_liberty]] {
-                set fixed [dict get $figures $name tt $side fixed]
-                set measured [dict create rise [dict get $fixed rise_delay] fall [dict get $fixed fall_delay]]
-                lappend checks {*}[liberty_rows $liberty [dict get $descriptions $name $side cell] \
-                    [dict get $entry input] [dict get $entry output] $measured $slew_ns $fixed_load_pf \
-                    [dict get $bounds $side]]
+                lappend checks {*}[liberty_checks $liberty [dict get $descriptions $name $side cell] $entry \
+                    [dict get $figures $name tt $side] [dict get $bounds $side] $slew_ns $fixed_load_pf]
             }
         }
         foreach row $checks {
-            puts "compare: [liberty_line $row]"
+            puts "compare: [liberty_line $row], [expr {[dict get $row inside] ? "inside" : "outside"}]"
         }
     }
     return [dict create figures $figures checks $checks]
@@ -818,7 +944,7 @@ proc compare::report {path outcome names corners command started seconds} {
         lappend lines "" "Not in this run: [join $missing {, }]."
     }
     if {[llength [dict get $outcome checks]]} {
-        lappend lines "" "### Delays at tt against the Liberty" "" {*}[liberty_table [dict get $outcome checks]]
+        lappend lines "" "### Liberty cross-check at tt" "" {*}[liberty_table [dict get $outcome checks]]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]

@@ -79,6 +79,17 @@ proc errors {rows} {
     return [lmap row $rows {format "%s %.2f %d" [dict get $row figure] [dict get $row error] [dict get $row inside]}]
 }
 
+# Two-edge rows of one kind for the case inverter at the table centre
+proc centre_edges {kind rise fall bound ratio_bound} {
+    return [compare::edge_rows [compare_case small.lib] zr_inv_4 A Y $kind [dict create rise $rise fall $fall] \
+        0.055 0.055 $bound $ratio_bound]
+}
+
+# Labels and errors of the rows, rounded
+proc labelled {rows} {
+    return [lmap row $rows {format "%s %.2f %d" [compare::label $row] [dict get $row error] [dict get $row inside]}]
+}
+
 # result parser
 test compare-1.1 {the real tt log gives both passes and both states} -body {
     set figures [logged_figures]
@@ -224,7 +235,7 @@ test compare-4.2 {delays just inside the 3% bound pass} -body {
 
 test compare-4.3 {a delay just outside the 3% bound fails} -body {
     compare::verdict [centre_rows zr_inv_4 Y 72.2 77.2]
-} -returnCodes error -result {compare: outside the Liberty bound: zr_inv_4 rise 72.2 ps, Liberty 70.0 ps, +3.1%, bound 3%}
+} -returnCodes error -result {compare: outside the Liberty bound: zr_inv_4 rise delay 72.2 ps, Liberty 70.0 ps, +3.1%, bound 3%}
 
 test compare-4.4 {a ratio just outside its bound fails while both delays are inside} -body {
     set rows [centre_rows zr_inv_4 Y 70.3 73.0]
@@ -233,7 +244,7 @@ test compare-4.4 {a ratio just outside its bound fails while both delays are ins
 
 test compare-4.5 {rise and fall swapped fail} -body {
     compare::verdict [centre_rows zr_inv_4 Y 75.0 70.0]
-} -returnCodes error -result {compare: outside the Liberty bound: zr_inv_4 rise 75.0 ps, Liberty 70.0 ps, +7.1%, bound 3%; zr_inv_4 fall 70.0 ps, Liberty 75.0 ps, -6.7%, bound 3%; zr_inv_4 rise/fall 1.071, Liberty 0.933, +14.8%, bound 3%}
+} -returnCodes error -result {compare: outside the Liberty bound: zr_inv_4 rise delay 75.0 ps, Liberty 70.0 ps, +7.1%, bound 3%; zr_inv_4 fall delay 70.0 ps, Liberty 75.0 ps, -6.7%, bound 3%; zr_inv_4 rise/fall delay 1.071, Liberty 0.933, +14.8%, bound 3%}
 
 test compare-4.6 {a swap of close kit delays passes the 20% delay bound and fails on the ratio} -body {
     errors [centre_rows sky130_fd_sc_hd__buf_8 X 150.0 130.0 {delay 20.0 ratio 10.0}]
@@ -254,6 +265,120 @@ test compare-4.9 {an arc missing from the Liberty fails with the cell name} -bod
 test compare-4.10 {a missing measured delay fails} -body {
     compare::liberty_rows [compare_case small.lib] zr_inv_4 A Y {rise 70.0} 0.055 0.055 {delay 3.0 ratio 3.0}
 } -returnCodes error -result {compare: zr_inv_4: no measured fall delay}
+
+# Liberty cross-check of slews, energy, capacitance and leakage
+test compare-7.1 {slews just inside the 4% bound pass} -body {
+    set rows [centre_edges slew 62.3 60.5 4.0 4.0]
+    compare::verdict $rows
+    labelled $rows
+} -result {{rise slew 3.83 1} {fall slew 3.95 1} {rise/fall slew -0.11 1}}
+
+test compare-7.2 {a slew just outside the 4% bound fails} -body {
+    compare::verdict [centre_edges slew 62.5 60.5 4.0 4.0]
+} -returnCodes error -result {compare: outside the Liberty bound: zr_inv_4 rise slew 62.5 ps, Liberty 60.0 ps, +4.2%, bound 4%}
+
+test compare-7.3 {swapped slews 3% apart pass each edge and fail on the ratio} -body {
+    set rows [centre_edges slew 58.2 60.0 4.0 4.0]
+    list [labelled $rows] [catch {compare::verdict $rows} message] $message
+} -result {{{rise slew -3.00 1} {fall slew 3.09 1} {rise/fall slew -5.91 0}} 1 {compare: outside the Liberty bound: zr_inv_4 rise/fall slew 0.970, Liberty 1.031, -5.9%, bound 4%}}
+
+test compare-7.4 {energies just inside the 5% bound pass, the negative fall energy too} -body {
+    set rows [centre_edges energy 41.9 -10.45 5.0 5.0]
+    compare::verdict $rows
+    labelled $rows
+} -result {{rise energy 4.75 1} {fall energy -4.50 1} {rise/fall energy -0.24 1}}
+
+test compare-7.5 {a negative fall energy just outside the 5% bound fails} -body {
+    compare::verdict [centre_edges energy 40.0 -10.52 5.0 5.0]
+} -returnCodes error -result {compare: outside the Liberty bound: zr_inv_4 fall energy -10.52 fJ, Liberty -10.00 fJ, -5.2%, bound 5%}
+
+test compare-7.6 {a rise energy just outside the 5% bound fails} -body {
+    labelled [centre_edges energy 42.1 -10.45 5.0 5.0]
+} -result {{rise energy 5.25 0} {fall energy -4.50 1} {rise/fall energy -0.72 1}}
+
+test compare-7.7 {swapped energies fail} -body {
+    labelled [centre_edges energy -10.0 40.0 5.0 5.0]
+} -result {{rise energy -125.00 0} {fall energy 500.00 0} {rise/fall energy 93.75 0}}
+
+test compare-7.8 {a Liberty energy of 0 fails} -body {
+    compare::edge_rows [compare_case missing.lib] zr_clkbuf_16 A X energy {rise 120.0 fall 150.0} 0.055 0.055 5.0 5.0
+} -returnCodes error -match glob -result {compare: zr_clkbuf_16: Liberty rise energy 0.0 in */missing.lib}
+
+test compare-7.9 {A capacitance 1.9% off passes and 2.1% off fails, on both sides} -body {
+    set rows [lmap value {13.76 13.24 13.78 13.22} {compare::capacitance_row [compare_case small.lib] zr_inv_4 A $value 2.0}]
+    list [labelled $rows] [catch {compare::verdict [lrange $rows 0 1]}] [catch {compare::verdict [lrange $rows 2 2]} message] $message
+} -result {{{A capacitance 1.93 1} {A capacitance -1.93 1} {A capacitance 2.07 0} {A capacitance -2.07 0}} 0 1 {compare: outside the Liberty bound: zr_inv_4 A capacitance 13.78 fF, Liberty 13.50 fF, +2.1%, bound 2%}}
+
+test compare-7.10 {mean leakage 4.9% off passes and 5.1% off fails, on both sides} -body {
+    set rows [lmap value {1.225 1.353 1.223 1.354} {compare::leakage_row [compare_case small.lib] zr_inv_4 $value 5.0}]
+    list [labelled $rows] [catch {compare::verdict [lrange $rows 0 1]}] [catch {compare::verdict [lrange $rows 3 3]} message] $message
+} -result {{{mean leakage -4.94 1} {mean leakage 4.99 1} {mean leakage -5.10 0} {mean leakage 5.07 0}} 0 1 {compare: outside the Liberty bound: zr_inv_4 mean leakage 1.354 nW, Liberty 1.289 nW, +5.1%, bound 5%}}
+
+test compare-7.11 {a kit A capacitance 19.9% off passes and 20.1% off fails} -body {
+    labelled [lmap value {10.79 10.81 7.19 7.21} {compare::capacitance_row [compare_case small.lib] sky130_fd_sc_hd__inv_4 A $value 20.0}]
+} -result {{A capacitance 19.89 1} {A capacitance 20.11 0} {A capacitance -20.11 0} {A capacitance -19.89 1}}
+
+test compare-7.12 {the zr bounds hold every figure kind and the kit bounds only delay and capacitance} -body {
+    set figures [dict create capacitance 13.5 mean 1.2887 fixed [dict create rise_delay 70.0 fall_delay 75.0 \
+        rise_slew 60.0 fall_slew 58.2 rise_energy 40.0 fall_energy -10.0]]
+    set zr [compare::liberty_checks [compare_case small.lib] zr_inv_4 [compare::pair zr_inv_4] $figures \
+        [dict get $compare::bounds zr] 0.055 0.055]
+    set kit [compare::liberty_checks [compare_case small.lib] sky130_fd_sc_hd__inv_4 [compare::pair zr_inv_4] \
+        [dict create capacitance 9.0 fixed {rise_delay 140.0 fall_delay 70.0}] [dict get $compare::bounds kit] 0.055 0.055]
+    list [labelled $zr] [labelled $kit]
+} -result {{{rise delay 0.00 1} {fall delay 0.00 1} {rise/fall delay 0.00 1} {rise slew 0.00 1} {fall slew 0.00 1} {rise/fall slew 0.00 1} {rise energy 0.00 1} {fall energy 0.00 1} {rise/fall energy 0.00 1} {A capacitance 0.00 1} {mean leakage 0.00 1}} {{rise delay 0.00 1} {fall delay 0.00 1} {rise/fall delay 0.00 1} {A capacitance 0.00 1}}}
+
+test compare-7.13 {a missing measured energy fails with the cell name} -body {
+    compare::liberty_checks [compare_case small.lib] zr_inv_4 [compare::pair zr_inv_4] \
+        [dict create capacitance 13.5 mean 1.2887 fixed {rise_delay 75.0 fall_delay 70.0 rise_slew 60.0 fall_slew 58.2 rise_energy 40.0}] \
+        [dict get $compare::bounds zr] 0.055 0.055
+} -returnCodes error -result {compare: zr_inv_4: no measured fall energy}
+
+test compare-7.14 {a missing measured leakage fails with the cell name} -body {
+    compare::liberty_checks [compare_case small.lib] zr_inv_4 [compare::pair zr_inv_4] \
+        [dict create capacitance 13.5 fixed {rise_delay 75.0 fall_delay 70.0 rise_slew 60.0 fall_slew 58.2 rise_energy 40.0 fall_energy -10.0}] \
+        [dict get $compare::bounds zr] 0.055 0.055
+} -returnCodes error -result {compare: zr_inv_4: no measured leakage}
+
+test compare-7.15 {a Liberty without the fall_transition table fails with the cell name} -body {
+    compare::edge_rows [compare_case missing.lib] zr_inv_4 A Y slew {rise 60.0 fall 58.2} 0.055 0.055 4.0 4.0
+} -returnCodes error -match glob -result {compare: zr_inv_4: no fall_transition table from A to Y in */missing.lib}
+
+test compare-7.16 {a Liberty without internal power fails with the cell name} -body {
+    compare::edge_rows [compare_case missing.lib] zr_inv_4 A Y energy {rise 40.0 fall -10.0} 0.055 0.055 5.0 5.0
+} -returnCodes error -match glob -result {compare: zr_inv_4: 0 internal_power groups from A to Y in */missing.lib}
+
+test compare-7.17 {a Liberty pin without capacitance fails with the cell name} -body {
+    compare::capacitance_row [compare_case missing.lib] zr_inv_4 A 13.5 2.0
+} -returnCodes error -match glob -result {compare: zr_inv_4: no capacitance on pin A in */missing.lib}
+
+test compare-7.18 {a Liberty cell without cell_leakage_power fails with the cell name} -body {
+    compare::leakage_row [compare_case missing.lib] zr_inv_4 1.2887 5.0
+} -returnCodes error -match glob -result {compare: zr_inv_4: no cell_leakage_power in the cell in */missing.lib}
+
+test compare-7.19 {garbled capacitance, leakage and energy values fail with the cell name} -body {
+    set path [compare_case missing.lib]
+    list [catch {compare::capacitance_row $path zr_buf_8 A 6.6 2.0} message] $message \
+        [catch {compare::leakage_row $path zr_buf_8 3.0 5.0} message] $message \
+        [catch {compare::edge_rows $path zr_buf_8 A X energy {rise 60.0 fall 80.0} 0.055 0.055 5.0 5.0} message] $message
+} -match glob -result {1 {compare: zr_buf_8: cannot read capacitance 'n/a' on pin A in */missing.lib} 1 {compare: zr_buf_8: cannot read cell_leakage_power '3.07x' in the cell in */missing.lib} 1 {compare: zr_buf_8: liberty: */missing.lib:*: cannot read '0.0x9' in values of fall_power in */missing.lib}}
+
+test compare-7.20 {a pin missing from the Liberty fails with the cell name} -body {
+    compare::capacitance_row [compare_case small.lib] sky130_fd_sc_hd__buf_8 A 7.0 20.0
+} -returnCodes error -match glob -result {compare: sky130_fd_sc_hd__buf_8: liberty: 0 groups pin A in cell sky130_fd_sc_hd__buf_8 in */small.lib}
+
+test compare-7.21 {the real tt log lies inside every bound of the committed zr Liberty} -body {
+    set rows [compare::liberty_checks [file join $root lib zora_tt_025C_1v80.lib] zr_inv_4 [compare::pair zr_inv_4] \
+        [dict get [logged_figures] zr] [dict get $compare::bounds zr] $compare::slew_ns $compare::fixed_load_pf]
+    compare::verdict $rows
+    labelled $rows
+} -result {{rise delay 0.00 1} {fall delay 0.00 1} {rise/fall delay 0.00 1} {rise slew -0.21 1} {fall slew -0.16 1} {rise/fall slew 0.00 1} {rise energy 0.38 1} {fall energy -0.64 1} {rise/fall energy 0.25 1} {A capacitance 0.10 1} {mean leakage -1.00 1}}
+
+test compare-7.22 {the table of the cross-check names each figure with its unit and bound} -body {
+    set rows [list [compare::check_row zr_buf_8 energy fall 79.2 79.05 5.0] [compare::check_row zr_buf_8 slew rise/fall 1.084 1.086 4.0] \
+        [compare::check_row zr_buf_8 capacitance A 6.64 6.639 2.0] [compare::check_row zr_buf_8 leakage mean 3.04 3.07532 5.0]]
+    lrange [compare::liberty_table $rows] 2 end
+} -result {{| `zr_buf_8` | fall energy | 79.20 fJ | 79.05 fJ | +0.2% | 5% | inside |} {| `zr_buf_8` | rise/fall slew | 1.084 | 1.086 | -0.2% | 4% | inside |} {| `zr_buf_8` | A capacitance | 6.64 fF | 6.64 fF | +0.0% | 2% | inside |} {| `zr_buf_8` | mean leakage | 3.04 nW | 3.075 nW | -1.1% | 5% | inside |}}
 
 # views
 test compare-5.1 {a missing zr netlist fails with the cell name} -body {
@@ -301,6 +426,6 @@ test compare-6.1 {zr_inv_4 beside the kit inverter at tt} -body {
         [format %.1f [dict get $figures zr capacitance]] [llength [dict get $outcome checks]] \
         [file exists [file join $folder extracted sky130_fd_sc_hd__inv_4.spice]] \
         [glob -nocomplain -directory [file join $root build extracted] sky130_fd_sc_hd__*]
-} -result {{66.1 70.0} 1 13.5 6 1 {}}
+} -result {{66.1 70.0} 1 13.5 15 1 {}}
 
 cleanupTests

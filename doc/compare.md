@@ -74,39 +74,100 @@ time, because both move the kit netlists out of `build/extracted/`.
 | `build/compare/run/` | the decks and their ngspice logs |
 
 While it runs, the bench prints one line a pair and corner with the zr/kit ratios of leakage, area and both
-delays, and one line a figure of the Liberty cross-check. After a run you copy the tables of
-`build/compare/compare.md` into the results below.
+delays, and one line a row of the Liberty cross-check with its bound and whether it is inside. After a run
+you copy the tables of `build/compare/compare.md` into the results below.
 
 ## Liberty cross-check
 
-At tt, the bench holds the rise and fall delay of each cell at 50 fF, and their ratio, against its Liberty,
-interpolated bilinearly at the same input transition and load. The zr cells are read from
-`lib/zora_tt_025C_1v80.lib`, the twins from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. A figure outside
-its bound fails the run after `compare.md` is written.
+At tt, the bench holds the figures of each cell at 50 fF against its Liberty at the same input transition
+and load. Table figures are interpolated bilinearly. The zr cells are read from
+`lib/zora_tt_025C_1v80.lib`, which `char/char.tcl` wrote from the same extracted netlist, models and ramp,
+and the twins from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Every row is printed with its bound and
+written to `compare.md`, and a row outside its bound fails the run after `compare.md` is written. Each
+error is taken against the magnitude of the Liberty figure, because the fall energy of `zr_inv_4` is
+negative.
 
-| Liberty | Delay bound | Ratio bound |
-|---|---|---|
-| zr | 3% | 3% |
-| kit | 20% | 10% |
+| Figure | Liberty entry | zr bound | Kit bound |
+|---|---|---:|---:|
+| rise and fall delay | `cell_rise`, `cell_fall` | 3% | 20% |
+| rise/fall delay ratio | the two tables | 3% | 10% |
+| rise and fall slew | `rise_transition`, `fall_transition` | 4% | not held |
+| rise/fall slew ratio | the two tables | 4% | not held |
+| rise and fall energy | `rise_power`, `fall_power` of the `internal_power` group from A | 5% | not held |
+| rise/fall energy ratio | the two tables | 5% | not held |
+| A capacitance | `capacitance` of pin A | 2% | 20% |
+| mean leakage | `cell_leakage_power` | 5% | not held |
 
-The zr Liberty comes from the same extracted netlist, models and ramp, so only interpolation separates it
-from the bench. The characteriser keeps that within half of `signoff`'s arc bar (2.5% or 1 ps) between
-table points, and 3% lies just above it. The rise and fall delays of `zr_inv_4` are 5.9% apart at this
-point, so a swap of the two misses by more than the bound on each delay and by 12% on the ratio.
+The bounds are set in `compare::bounds`. A missing cell, pin, arc, table or attribute in either Liberty,
+or a value that does not parse, stops the run with the cell's name.
+
+### Bounds of the zr cells
+
+The input transition of 53.1 ps is a point of every zr table, and 50 fF is a load point of the tables of
+`zr_inv_4`, so only the buffers are interpolated, and only along the load.
+
+**Delay.** The characteriser keeps interpolation within half of `signoff`'s arc bar (2.5% or 1 ps,
+whichever is larger) between table points, and 3% lies just above it. The rise and fall delays of
+`zr_inv_4` are 5.9% apart at this point, so a swap of the two misses by more than the bound on each delay
+and by 12% on the ratio.
+
+**Slew.** The same refinement holds the slews, but at 50 fF the fall slew of `zr_clkbuf_16` is only
+28.6 ps, where 1 ps is 3.5%, so the bound is 4%. The two edges are 5.0% apart for `zr_inv_4` and 8.6% for
+both buffers. A swap therefore misses each edge of the inverter by about 5% and the ratio by 9.3% (15% for the
+buffers), beyond the 4% bound on the ratio.
+
+**Energy.** The bench and the characteriser use the same definition. Both take the charge from VPWR, which
+also feeds VPB, over the edge's window times the supply, less the leakage over the window from the mean
+current of its last 10%, and a rising output also loses the load's C V<sup>2</sup>. The Liberty keys the
+energy by the output edge, as the bench does. Only the window differs: 2 ns in the bench, and twice the ramp
+plus 0.3 ns plus 4 ns times the load's share of `max_load_pf` in the characteriser (0.88, 0.68 and 0.58 ns at
+50 fF for `zr_inv_4`, `zr_buf_8` and `zr_clkbuf_16`). The leakage is taken off over the whole window in both,
+so the window's length drops out once the output has settled, and the two figures are compared as they stand.
+The characteriser's refinement does not probe the energy tables, so the bound is set looser, at 5%, which is
+about eight times the largest error of the run below (0.6%) and still catches a factor of 2. The edges differ
+widely. The inverter's fall energy is negative, and the buffers' rise energy is 19 to 22% below their fall
+energy, so a swap misses each edge by at least 19% and the ratio by 51 to 62%. The ratio is held as for the
+delays, although a swap already fails on each edge.
+
+**A capacitance.** The characteriser writes `rise_capacitance` from the rising input edge and
+`fall_capacitance` from the falling one, at 53.1 ps and 15.8 fF, and `capacitance` as their mean. The bench
+measures the same mean at 50 fF, so it is held against `capacitance`. The load differs, but the charge that
+the input source delivers over a settled edge depends only on the node voltages at the start and end of the
+edge, and the two agree within 0.1% below. The bound is 2%. The zr Liberty's rise and fall capacitances
+are within 0.06% of each other, so a swap of the two cannot show, and the bench does not report them apart.
+
+**Leakage.** The bench's mean of its two operating points is held against `cell_leakage_power`, the mean
+of the Liberty's states. The bench runs its operating points with gmin at 1e-15 S and the characteriser
+with ngspice's default of 1e-12 S. The gmin current adds about the same amount to both states of a cell:
+13 pW for `zr_inv_4` (0.0138 nW against 0.00083 nW with A = 0, 2.564 nW against 2.551 nW with A = 1), and
+the means differ by 32 pW for `zr_buf_8` and 59 pW for `zr_clkbuf_16`. In each cell this is 1.0 to 1.1% of
+the mean, and the Liberty is the higher. A 5% bound allows four times that offset and catches a factor of
+2. The mean cannot show the two states swapped, and the A = 0 state of `zr_inv_4` alone is too far below
+the characteriser's gmin current to be compared.
+
+### Bounds of the kit cells
 
 The kit's Liberty comes from another extraction. In the run below, the kit's cells are between 4.3% slower
 and 15.1% faster than their Liberty, the buffers faster on both edges. A 20% bound passes these and still
 catches a factor of 2 (+100% or -50%). It does not catch a swap of the buffers' delays, which are within
-15% of each other, so the rise/fall ratio is held too. An extraction difference that slows both edges cancels
-in the ratio, which was within 6.3% of the Liberty for all three kit cells. A swap moves the ratio r to 1/r,
-off by 1/r<sup>2</sup> - 1, which the 10% bound catches for any cell whose delays differ by more than 5%. For
-the kit's buffers in the run below that is 31% and 41%.
+15% of each other, so the rise/fall ratio is held too. An extraction difference that slows both edges
+cancels in the ratio, which was within 6.3% of the Liberty for all three kit cells. A swap moves the ratio
+r to 1/r, off by 1/r<sup>2</sup> - 1, which the 10% bound catches for any cell whose delays differ by more
+than 5%. For the kit's buffers in the run below that is 31% and 41%.
+
+The A capacitance of the kit's cells is 4.8 to 10.4% above their Liberty in the run below, so it is held with
+the same 20% bound as the delays. The kit's `capacitance` is the mean of its rise and fall values too. The
+other kit figures are not held. Interpolated from the kit's Liberty at the same point by a one-off `tclsh`
+script with the bench's reader, and set against the run below, the slews lie between 0.9% above and 28% below
+the Liberty (`clkbuf_16` rises in 51.1 ps against 71.3 ps), and the mean leakage lies 31% (`inv_4`) to about
+125% (`clkbuf_16`) above it. The energy tables are further off (`inv_4` has a `rise_power` of 106 fJ against
+the bench's 25.65 fJ), which suggests that the kit defines its internal power another way.
 
 ## Results
 
-Run `tclsh compare/compare.tcl` on the tree of this page, started Sun Dec 20 01:07:22 UTC 2026, run time
-26 s (eight decks, all at once). Each ratio is zr/kit. The zr cells are 16 tracks high against the kit's 8,
-so at the same width they take twice the area.
+Run `tclsh compare/compare.tcl -jobs 3` on the tree of this page, after `make views extract`, started
+Sun Dec 20 01:29:14 UTC 2026, run time 41 s (three decks at once). Each ratio is zr/kit. The zr cells are
+16 tracks high against the kit's 8, so at the same width they take twice the area.
 
 ### `zr_inv_4` and `sky130_fd_sc_hd__inv_4`
 
@@ -183,29 +244,70 @@ so at the same width they take twice the area.
 |---|---:|---:|---:|---:|---:|---:|
 | area (um2) | 7.51 | 3.75 | 2.00 | 7.51 | 3.75 | 2.00 |
 | leakage, mean (nW) | -7.34e-08 | 0 | n/a | 4.44e-08 | 0 | n/a |
+| A capacitance (fF) | n/a | n/a | n/a | n/a | n/a | n/a |
+| rise delay at 50 fF (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| fall delay at 50 fF (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| rise slew at 50 fF (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| fall slew at 50 fF (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| rise energy at 50 fF (fJ) | n/a | n/a | n/a | n/a | n/a | n/a |
+| fall energy at 50 fF (fJ) | n/a | n/a | n/a | n/a | n/a | n/a |
+| load 4 x zr A (fF) | n/a | n/a | n/a | n/a | n/a | n/a |
+| rise delay at 4 x zr A (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| fall delay at 4 x zr A (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| rise slew at 4 x zr A (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| fall slew at 4 x zr A (ps) | n/a | n/a | n/a | n/a | n/a | n/a |
+| rise energy at 4 x zr A (fJ) | n/a | n/a | n/a | n/a | n/a | n/a |
+| fall energy at 4 x zr A (fJ) | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ### Liberty cross-check at tt
 
 | Cell | Figure | ngspice | Liberty | Error | Bound | Result |
 |---|---|---:|---:|---:|---:|---|
-| `zr_inv_4` | rise | 66.1 ps | 66.1 ps | +0.0% | 3% | inside |
-| `zr_inv_4` | fall | 70.0 ps | 70.0 ps | +0.0% | 3% | inside |
-| `zr_inv_4` | rise/fall | 0.944 | 0.944 | +0.0% | 3% | inside |
-| `sky130_fd_sc_hd__inv_4` | rise | 131.8 ps | 130.5 ps | +1.0% | 20% | inside |
-| `sky130_fd_sc_hd__inv_4` | fall | 68.0 ps | 71.1 ps | -4.3% | 20% | inside |
-| `sky130_fd_sc_hd__inv_4` | rise/fall | 1.938 | 1.836 | +5.5% | 10% | inside |
-| `zr_buf_8` | rise | 118.1 ps | 117.9 ps | +0.2% | 3% | inside |
-| `zr_buf_8` | fall | 123.6 ps | 123.2 ps | +0.3% | 3% | inside |
-| `zr_buf_8` | rise/fall | 0.956 | 0.956 | +0.0% | 3% | inside |
-| `sky130_fd_sc_hd__buf_8` | rise | 122.2 ps | 137.2 ps | -10.9% | 20% | inside |
-| `sky130_fd_sc_hd__buf_8` | fall | 140.0 ps | 149.2 ps | -6.2% | 20% | inside |
-| `sky130_fd_sc_hd__buf_8` | rise/fall | 0.873 | 0.919 | -5.0% | 10% | inside |
-| `zr_clkbuf_16` | rise | 104.2 ps | 103.8 ps | +0.3% | 3% | inside |
-| `zr_clkbuf_16` | fall | 109.1 ps | 108.7 ps | +0.3% | 3% | inside |
-| `zr_clkbuf_16` | rise/fall | 0.955 | 0.955 | +0.0% | 3% | inside |
-| `sky130_fd_sc_hd__clkbuf_16` | rise | 129.5 ps | 152.5 ps | -15.1% | 20% | inside |
-| `sky130_fd_sc_hd__clkbuf_16` | fall | 153.5 ps | 169.5 ps | -9.4% | 20% | inside |
-| `sky130_fd_sc_hd__clkbuf_16` | rise/fall | 0.843 | 0.900 | -6.3% | 10% | inside |
+| `zr_inv_4` | rise delay | 66.1 ps | 66.1 ps | +0.0% | 3% | inside |
+| `zr_inv_4` | fall delay | 70.0 ps | 70.0 ps | +0.0% | 3% | inside |
+| `zr_inv_4` | rise/fall delay | 0.944 | 0.944 | +0.0% | 3% | inside |
+| `zr_inv_4` | rise slew | 61.0 ps | 61.1 ps | -0.2% | 4% | inside |
+| `zr_inv_4` | fall slew | 58.1 ps | 58.2 ps | -0.2% | 4% | inside |
+| `zr_inv_4` | rise/fall slew | 1.050 | 1.050 | +0.0% | 4% | inside |
+| `zr_inv_4` | rise energy | 37.20 fJ | 37.05 fJ | +0.4% | 5% | inside |
+| `zr_inv_4` | fall energy | -10.69 fJ | -10.62 fJ | -0.6% | 5% | inside |
+| `zr_inv_4` | rise/fall energy | -3.480 | -3.488 | +0.3% | 5% | inside |
+| `zr_inv_4` | A capacitance | 13.51 fF | 13.49 fF | +0.1% | 2% | inside |
+| `zr_inv_4` | mean leakage | 1.276 nW | 1.289 nW | -1.0% | 5% | inside |
+| `sky130_fd_sc_hd__inv_4` | rise delay | 131.8 ps | 130.5 ps | +1.0% | 20% | inside |
+| `sky130_fd_sc_hd__inv_4` | fall delay | 68.0 ps | 71.1 ps | -4.3% | 20% | inside |
+| `sky130_fd_sc_hd__inv_4` | rise/fall delay | 1.938 | 1.836 | +5.5% | 10% | inside |
+| `sky130_fd_sc_hd__inv_4` | A capacitance | 9.60 fF | 9.00 fF | +6.6% | 20% | inside |
+| `zr_buf_8` | rise delay | 118.1 ps | 117.9 ps | +0.2% | 3% | inside |
+| `zr_buf_8` | fall delay | 123.6 ps | 123.2 ps | +0.3% | 3% | inside |
+| `zr_buf_8` | rise/fall delay | 0.956 | 0.956 | +0.0% | 3% | inside |
+| `zr_buf_8` | rise slew | 45.2 ps | 45.3 ps | -0.3% | 4% | inside |
+| `zr_buf_8` | fall slew | 41.7 ps | 41.7 ps | +0.0% | 4% | inside |
+| `zr_buf_8` | rise/fall slew | 1.083 | 1.086 | -0.2% | 4% | inside |
+| `zr_buf_8` | rise energy | 62.19 fJ | 62.16 fJ | +0.0% | 5% | inside |
+| `zr_buf_8` | fall energy | 79.20 fJ | 79.05 fJ | +0.2% | 5% | inside |
+| `zr_buf_8` | rise/fall energy | 0.785 | 0.786 | -0.1% | 5% | inside |
+| `zr_buf_8` | A capacitance | 6.64 fF | 6.64 fF | +0.0% | 2% | inside |
+| `zr_buf_8` | mean leakage | 3.043 nW | 3.075 nW | -1.1% | 5% | inside |
+| `sky130_fd_sc_hd__buf_8` | rise delay | 122.2 ps | 137.2 ps | -10.9% | 20% | inside |
+| `sky130_fd_sc_hd__buf_8` | fall delay | 140.0 ps | 149.2 ps | -6.2% | 20% | inside |
+| `sky130_fd_sc_hd__buf_8` | rise/fall delay | 0.873 | 0.919 | -5.0% | 10% | inside |
+| `sky130_fd_sc_hd__buf_8` | A capacitance | 7.34 fF | 7.01 fF | +4.8% | 20% | inside |
+| `zr_clkbuf_16` | rise delay | 104.2 ps | 103.8 ps | +0.3% | 3% | inside |
+| `zr_clkbuf_16` | fall delay | 109.1 ps | 108.7 ps | +0.3% | 3% | inside |
+| `zr_clkbuf_16` | rise/fall delay | 0.955 | 0.955 | +0.0% | 3% | inside |
+| `zr_clkbuf_16` | rise slew | 31.1 ps | 31.1 ps | +0.0% | 4% | inside |
+| `zr_clkbuf_16` | fall slew | 28.7 ps | 28.6 ps | +0.4% | 4% | inside |
+| `zr_clkbuf_16` | rise/fall slew | 1.082 | 1.086 | -0.3% | 4% | inside |
+| `zr_clkbuf_16` | rise energy | 124.29 fJ | 124.29 fJ | +0.0% | 5% | inside |
+| `zr_clkbuf_16` | fall energy | 153.14 fJ | 152.97 fJ | +0.1% | 5% | inside |
+| `zr_clkbuf_16` | rise/fall energy | 0.812 | 0.813 | -0.1% | 5% | inside |
+| `zr_clkbuf_16` | A capacitance | 13.18 fF | 13.18 fF | +0.0% | 2% | inside |
+| `zr_clkbuf_16` | mean leakage | 5.859 nW | 5.918 nW | -1.0% | 5% | inside |
+| `sky130_fd_sc_hd__clkbuf_16` | rise delay | 129.5 ps | 152.5 ps | -15.1% | 20% | inside |
+| `sky130_fd_sc_hd__clkbuf_16` | fall delay | 153.5 ps | 169.5 ps | -9.4% | 20% | inside |
+| `sky130_fd_sc_hd__clkbuf_16` | rise/fall delay | 0.843 | 0.900 | -6.3% | 10% | inside |
+| `sky130_fd_sc_hd__clkbuf_16` | A capacitance | 8.17 fF | 7.40 fF | +10.4% | 20% | inside |
 
 The tie pair has no input, so only its area and leakage are compared. Its leakage is the noise of the
 operating point, a few times 1e-8 nW of either sign, because no path joins VPWR to VGND through a channel.
@@ -223,6 +325,15 @@ faster than the kit's `buf_8` at tt and draws 6.64 fF at its input against 7.34 
 
 `tclsh tests/all.tcl -file compare.test` runs the bench's tests, with inputs in `tests/cases/compare/`. They
 feed the result checks with lines of a real tt log, good, garbled and with a failed or missing measure. They
-check the deck writer for the inverter and the tie pair, the ratio and the table writer, the Liberty
-cross-check just inside and just outside its bounds and with rise and fall swapped, and missing netlists
-and LEFs. The last test runs the `zr_inv_4` pair at tt into a scratch folder. The whole file took 15 s.
+check the deck writer for the inverter and the tie pair, the ratio and the table writer, and missing
+netlists and LEFs. For the Liberty cross-check they cover:
+
+- each figure kind just inside and just outside its bound, A capacitance and leakage on both sides;
+- rise and fall swapped, for delays, slews and energy (the slews 3% apart, so that each edge passes and
+  the ratio fails);
+- a Liberty without the cell, pin, arc, `fall_transition` table, `internal_power` group, `capacitance` or
+  `cell_leakage_power`, a garbled value and a zero energy, each of which must fail with the cell's name;
+- the figures of the real tt log against the committed zr Liberty, all inside their bounds.
+
+The last test runs the `zr_inv_4` pair at tt into a scratch folder. The whole file (63 tests, started
+Sun Dec 20 01:29:00 UTC 2026) passed in 12 s.
