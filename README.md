@@ -58,7 +58,8 @@ check reads. It is a locked copy and is never edited here.
 
 The areas are the `CELL.area_um2` figures that `signoff run signoff/zora.toml` printed for this tree.
 The figures below are at tt, with a 53 ps input transition and a 50 fF load, from the run of
-`make compare` that `doc/compare.md` names, and they agree with `lib/zora_tt_025C_1v80.lib` within 0.3%.
+`compare/compare.tcl` that `doc/compare.md` names, and they agree with `lib/zora_tt_025C_1v80.lib` within
+0.3% (delays) and 1.1% (leakage).
 
 | Cell | Rising output (ps) | Falling output (ps) | Input A (fF) | Leakage, mean (nW) |
 |---|---:|---:|---:|---:|
