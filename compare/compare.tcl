@@ -664,11 +664,6 @@ proc compare::liberty_arc {path cell input output type name slew load} {
     return [arcs::interpolate $slews $loads $rows $slew $load]
 }
 
-# Interpolate the cell_rise or cell_fall table of an arc, ns
-proc compare::liberty_delay {path cell input output edge slew load} {
-    return [liberty_arc $path $cell $input $output timing cell_$edge $slew $load]
-}
-
 # Read a number attribute of a group
 proc compare::liberty_number {path cell group name where} {
     set value [liberty_reader::attribute $group $name ""]
@@ -732,12 +727,6 @@ proc compare::edge_rows {path cell input output kind measured slew load bound ra
         lappend rows [check_row $cell $kind $figure $value $table [expr {$figure eq "rise/fall" ? $ratio_bound : $bound}]]
     }
     return $rows
-}
-
-# Hold the measured delays of one cell and their ratio against its Liberty; MEASURED maps rise and fall to ps
-proc compare::liberty_rows {path cell input output measured slew load bounds} {
-    return [edge_rows $path $cell $input $output delay $measured $slew $load \
-        [dict get $bounds delay] [dict get $bounds ratio]]
 }
 
 # Hold the A capacitance of one cell against its Liberty, fF

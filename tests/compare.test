@@ -70,8 +70,8 @@ proc logged_figures {} {
 
 # Liberty rows of one case cell at the table centre, 0.055 ns and 0.055 pF
 proc centre_rows {cell output rise fall {bounds {delay 3.0 ratio 3.0}}} {
-    return [compare::liberty_rows [compare_case small.lib] $cell A $output \
-        [dict create rise $rise fall $fall] 0.055 0.055 $bounds]
+    return [compare::edge_rows [compare_case small.lib] $cell A $output delay \
+        [dict create rise $rise fall $fall] 0.055 0.055 [dict get $bounds delay] [dict get $bounds ratio]]
 }
 
 # Errors of the rows, rounded
@@ -222,9 +222,9 @@ test compare-3.3 {the tie table has area and mean leakage, the rest n/a} -body {
 
 # Liberty cross-check
 test compare-4.1 {bilinear interpolation of the case tables} -body {
-    list [format %.4f [compare::liberty_delay [compare_case small.lib] zr_inv_4 A Y rise 0.055 0.055]] \
-        [format %.4f [compare::liberty_delay [compare_case small.lib] zr_inv_4 A Y rise 0.0325 0.0775]] \
-        [format %.4f [compare::liberty_delay [compare_case small.lib] sky130_fd_sc_hd__inv_4 A Y fall 0.055 0.055]]
+    list [format %.4f [compare::liberty_arc [compare_case small.lib] zr_inv_4 A Y timing cell_rise 0.055 0.055]] \
+        [format %.4f [compare::liberty_arc [compare_case small.lib] zr_inv_4 A Y timing cell_rise 0.0325 0.0775]] \
+        [format %.4f [compare::liberty_arc [compare_case small.lib] sky130_fd_sc_hd__inv_4 A Y timing cell_fall 0.055 0.055]]
 } -result {0.0700 0.0900 0.0700}
 
 test compare-4.2 {delays just inside the 3% bound pass} -body {
@@ -263,7 +263,7 @@ test compare-4.9 {an arc missing from the Liberty fails with the cell name} -bod
 } -returnCodes error -match glob -result {compare: sky130_fd_sc_hd__buf_8: liberty: 0 groups pin Y in cell sky130_fd_sc_hd__buf_8 in */small.lib}
 
 test compare-4.10 {a missing measured delay fails} -body {
-    compare::liberty_rows [compare_case small.lib] zr_inv_4 A Y {rise 70.0} 0.055 0.055 {delay 3.0 ratio 3.0}
+    compare::edge_rows [compare_case small.lib] zr_inv_4 A Y delay {rise 70.0} 0.055 0.055 3.0 3.0
 } -returnCodes error -result {compare: zr_inv_4: no measured fall delay}
 
 # Liberty cross-check of slews, energy, capacitance and leakage
