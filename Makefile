@@ -16,13 +16,14 @@ CHARACTERISED := $(CELLS:%=build/char/%/done)
 LIB_STAMP := build/lib/done
 VERILOG_STAMP := build/verilog/done
 
-.PHONY: all tools views extract char lib verilog signoff signoff-run check test draw commit-views sizing compare clean
+.PHONY: all tools views extract char lib verilog block signoff signoff-run check test draw commit-views sizing compare clean
 
 # A failed cell does not stop the others, and signoff always runs, so every cell gets a result
 CHAIN = status=0; \
 	$(STAGE) views $(MAKE) --no-print-directory -k views || status=1; \
 	$(STAGE) extract $(MAKE) --no-print-directory -k extract || status=1; \
 	$(STAGE) char $(MAKE) --no-print-directory -k verilog || status=1; \
+	$(STAGE) block $(MAKE) --no-print-directory block || status=1; \
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1
 
 all: tools
@@ -44,6 +45,10 @@ build/gds/%.gds: cells/$$*/$$*.mag $(VIEW_SOURCES)
 	@mkdir -p build/log
 	CELL=$* $(MAGIC) magic/views.tcl </dev/null >build/log/views_$*.log 2>&1 || { tail -n 20 build/log/views_$*.log; exit 1; }
 	@grep "^views:" build/log/views_$*.log
+
+# The view writer makes the LEF beside the GDS
+build/lef/%.lef: build/gds/%.gds
+	@test -f $@
 
 $(SITE_LEF): tcl/site_lef.tcl tcl/spec.tcl signoff/zora.limits.toml
 	tclsh tcl/site_lef.tcl $@
@@ -73,6 +78,17 @@ verilog: $(VERILOG_STAMP)
 $(VERILOG_STAMP): $(LIB_STAMP) char/verilog.tcl tcl/liberty.tcl
 	tclsh char/verilog.tcl
 	@touch $@
+
+# Routed block of every row cell, through the OpenROAD flow scripts
+BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk ZORA_ROOT=$(CURDIR) \
+	WORK_HOME=$(CURDIR)/build/block/flow NUM_CORES=$(shell nproc)
+
+block: views lib
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set"; exit 1; }
+	tclsh block/platform.tcl build/platform
+	tclsh block/netlist.tcl build/block
+	$(BLOCK_FLOW) finish
 
 # Whole sign-off; SIGNOFF OPEN exits 0 while every failure is pending
 signoff: views verilog
