@@ -1,0 +1,18 @@
+// zq_dff_1 model with D as an output
+
+`timescale 1ns / 1ps
+
+module zq_dff_1 (
+    output Q,
+    input  CLK,
+    output D
+);
+    reg q;
+
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+
+    specify
+        (posedge CLK => (Q +: D)) = (0.300, 0.300);
+    endspecify
+endmodule

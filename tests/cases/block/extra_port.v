@@ -1,0 +1,19 @@
+// zq_dff_1 model with an enable port that the LEF lacks
+
+`timescale 1ns / 1ps
+
+module zq_dff_1 (
+    output Q,
+    input  CLK,
+    input  D,
+    input  EN
+);
+    reg q;
+
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+
+    specify
+        (posedge CLK => (Q +: D)) = (0.300, 0.300);
+    endspecify
+endmodule
