@@ -46,10 +46,6 @@ build/gds/%.gds: cells/$$*/$$*.mag $(VIEW_SOURCES)
 	CELL=$* $(MAGIC) magic/views.tcl </dev/null >build/log/views_$*.log 2>&1 || { tail -n 20 build/log/views_$*.log; exit 1; }
 	@grep "^views:" build/log/views_$*.log
 
-# The view writer makes the LEF beside the GDS
-build/lef/%.lef: build/gds/%.gds
-	@test -f $@
-
 $(SITE_LEF): tcl/site_lef.tcl tcl/spec.tcl signoff/zora.limits.toml
 	tclsh tcl/site_lef.tcl $@
 
@@ -62,7 +58,8 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 # Characterise each cell at every corner; the cells run one after another and each uses every core
 char: $(CHARACTERISED)
 
-build/char/%/done: build/extracted/%.spice build/lef/%.lef cells/$$*/$$*.char $(CHAR_SOURCES)
+# The view writer makes each LEF beside its GDS
+build/char/%/done: build/extracted/%.spice build/gds/%.gds cells/$$*/$$*.char $(CHAR_SOURCES)
 	tclsh char/char.tcl $*
 	@touch $@
 

@@ -13,3 +13,7 @@ export CORE_MARGIN = 2
 
 # fixed seed for the detailed router
 export OR_SEED = 7
+
+# Timing-driven placement first removes every buffer, which would take the
+# library's own buffers out of the block, so place for wire length alone
+export GPL_TIMING_DRIVEN = 0

@@ -139,18 +139,30 @@ proc netlist::read_model {cell path} {
 
     # assigned functions
     set functions {}
-    foreach {whole name expression} [regexp -all -inline {assign\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^;]+);} $body] {
+    set statements [regexp -all -inline {\massign\M[^;]*;?} $body]
+    foreach statement $statements {
+        if {![regexp {^assign\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^;]+);$} $statement -> name expression]} {
+            fail $cell "cannot read '[string trim $statement]' in the model"
+        }
         dict set functions $name [string trim $expression]
     }
 
-    # clocks are the edges that state waits for
+    # An edge that the block's body also tests is an asynchronous set or reset, the other is the clock.
     set clocks {}
-    foreach {whole name} [regexp -all -inline {(?:posedge|negedge)\s+([A-Za-z_][A-Za-z0-9_]*)} $body] {
-        if {$name ni $clocks} {
-            lappend clocks $name
+    set blocks [regexp -all -inline -indices {\malways\s*@\s*\(([^)]*)\)} $body]
+    foreach {whole list} $blocks {
+        set start [expr {[lindex $whole 1] + 1}]
+        set next [regexp -inline -indices -start $start {\m(always|assign)\M} $body]
+        set stop [expr {[llength $next] ? [lindex $next 0 0] - 1 : [string length $body]}]
+        set statement [string range $body $start $stop]
+        foreach {edge name} [regexp -all -inline {(?:posedge|negedge)\s+([A-Za-z_][A-Za-z0-9_]*)} \
+                [string range $body {*}$list]] {
+            if {![regexp "\\m$name\\M" $statement] && $name ni $clocks} {
+                lappend clocks $name
+            }
         }
     }
-    set stateful [regexp {\malways\M} $body]
+    set stateful [expr {[llength $blocks] > 0}]
     return [dict create ports $ports functions $functions clocks $clocks stateful $stateful]
 }
 
@@ -232,6 +244,9 @@ proc netlist::describe {cell lef_path model_path} {
         if {![dict exists $functions $name]} {
             set assigned 0
         }
+    }
+    if {$combinational && !$assigned} {
+        fail $cell "the model has no state and no function for every output"
     }
     if {$combinational && $assigned && ![llength $inputs]} {
         set levels {}

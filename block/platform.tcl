@@ -106,8 +106,7 @@ proc platform::pdn_lines {} {
         "add_pdn_stripe -grid grid -layer met4 -width $strap_width_um -pitch $pitch -offset $offset" \
         "add_pdn_stripe -grid grid -layer met5 -width $strap_width_um -pitch $pitch -offset $offset" \
         "add_pdn_connect -grid grid -layers {[spec::var rail_layer] met4}" \
-        "add_pdn_connect -grid grid -layers {met4 met5}" \
-        "pdngen"]
+        "add_pdn_connect -grid grid -layers {met4 met5}"]
 }
 
 # Pin tracks on li1 from the specification, the metals from the technology LEF
@@ -230,6 +229,7 @@ proc platform::write {folder} {
         "export TIELO_CELL_AND_PORT = [dict get $tie name] $low" \
         "export MIN_BUF_CELL_AND_PORTS = [dict get $buffer name] [dict get $buffer inputs] [dict get $buffer outputs]" \
         "export ABC_DRIVER_CELL = [dict get $buffer name]" \
+        "export DONT_USE_CELLS =" \
         "export PDN_TCL = [file join $folder pdn.tcl]" \
         "export MIN_ROUTING_LAYER = met1" \
         "export MIN_CLK_ROUTING_LAYER = met1" \
@@ -241,7 +241,8 @@ proc platform::write {folder} {
         "export KLAYOUT_TECH_FILE = [file join $klayout sky130A.lyt]" \
         "export GDS_LAYER_MAP = [file join $klayout sky130A.map]" \
         "export PWR_NETS_VOLTAGES = VDD [dict get [spec::corner tt] vdd]" \
-        "export GND_NETS_VOLTAGES = VSS 0.0"
+        "export GND_NETS_VOLTAGES = VSS 0.0" \
+        "export IR_DROP_LAYER = [spec::var rail_layer]"
     write_file [file join $folder config.mk] $lines
     return [list $distance $fillers]
 }
@@ -252,7 +253,7 @@ if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [inf
 }
 
 if {[catch {
-    set folder [expr {$argc ? [lindex $argv 0] : [file join $root build platform]}]
+    set folder [file normalize [expr {$argc ? [lindex $argv 0] : [file join $root build platform]}]]
     lassign [platform::write $folder] distance fillers
     puts "platform: tap distance $distance um, fillers [join $fillers]"
     puts "platform: wrote $folder"

@@ -11,9 +11,11 @@ proc taps::contact_span {mag} {
     close $channel
 
     # scale of the layout units
-    if {![regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
-        set numerator 1
-        set denominator 1
+    set numerator 1
+    set denominator 1
+    if {[regexp -line {^magscale.*$} $text line]
+            && ![regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+        error "taps: unreadable magscale line in $mag: $line"
     }
     set unit [expr {0.01 * $numerator / $denominator}]
 

@@ -430,4 +430,25 @@ test block-6.6 {a reach one grid step short of one site fails} -body {
     taps::distance 0.600 $tap_span 0.46
 } -returnCodes error -result {taps: a reach of 0.600 um leaves no room for one site}
 
+# reset edges and garbled functions
+test block-7.1 {a reset edge that the body tests is a data input, not a clock} -body {
+    set cell [case_cell zq_dffr_1]
+    list [dict get $cell role] [dict get $cell clocks] [lsort [dict get $cell inputs]]
+} -result {chained CLK {D RESET_B}}
+
+test block-7.2 {a flip-flop with a reset keeps only its clock on port clk} -body {
+    set cells [concat [project_cells $row_cells] [list [case_cell zq_dffr_1]]]
+    set block [write_block with_dffr $cells]
+    set found {}
+    foreach instance [instances_of $block zq_dffr_1] {
+        set connections [lindex $instance 2]
+        lappend found [dict get $connections CLK] [expr {[dict get $connections RESET_B] eq "clk"}]
+    }
+    lsort -unique $found
+} -result {0 clk}
+
+test block-7.3 {an assign cut short fails} -body {
+    netlist::describe zr_inv_4 [file join $root lef zr_inv_4.lef] [block_case garbled_assign.v]
+} -returnCodes error -match glob -result {netlist: zr_inv_4: cannot read 'assign Y = ~A*' in the model}
+
 cleanupTests
