@@ -175,3 +175,58 @@ The sizing sweep and the runs for the second review found two more cases in the 
      - Not built yet. Masked points stay results, and the critical charge of each node and state is
        searched past 150 fC, so the study reports how far the chain is from an upset.
      - the run above (n1, ``tran 0.1p 1n``); the rule is in the ``brief:study:set_strike`` row
+
+Row audit review
+----------------
+
+A third review read the Row audit section, the verdict table and the candidate workflow, built the views of a
+copy of the project, tiled the cells in KLayout and ran ``tapcell`` on rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A cell's line counted library items that name no cell, so a planted nwell step that also fails
+       ``abutment`` and the routed drc marked every cell, and a failed ``spec`` or ``goals`` item marked none.
+     - major
+     - A cell's line takes only the items whose key names it; every other item goes on a LIBRARY line that
+       also sets the exit status. A pending row counts for a cell only if it names that cell.
+     - open (``brief:audit:verdict``)
+   * - A2
+     - ``signoff`` runs a fault's command on a clean copy first, so one audit finding on any cell voided every
+       audit fault.
+     - major
+     - An audit fault's command audits only the cell it touches. The nwell step is also planted in
+       ``zr_fill_1``, where DRC accepts it.
+     - open (``brief:fault:nwell_step``)
+   * - A3
+     - ``tapcell`` tiles taps in a checkerboard, so a tap's reversed implants meet a flipped neighbour's
+       opposite implant at the shared rail, and a straightness check of the merged nwell blamed the fills.
+     - major
+     - Implants are judged as the deck states them, taps are tiled in the checkerboard, and each edge is
+       judged against the template value of the class of the cell that owns it.
+     - the routed block places ``zr_tap_1`` in ``tapcell``'s checkerboard at the distance that
+       ``tcl/taps.tcl`` derives (``doc/block.md``), and its GDS passes the kit's deck and Magic's rules in
+       ``signoff``'s routed check. The tiled cross-check cases are open (``brief:audit:row``).
+   * - A4
+     - Pins read from GDS labels missed the second li1 column of ``zr_inv_4``'s Y, and every supply pin failed
+       "a label on no li1 shape".
+     - major
+     - The pin check reads the li1 rectangles of signal pins from the built LEF and uses the GDS only to
+       confirm their nets.
+     - open (``brief:audit:pins``)
+   * - A5
+     - A block that picks inverters and buffers by Liberty function leaves out a sequential candidate, a cell
+       whose characterisation failed, and ``zr_tiehilo_1`` unless a constant appears.
+     - major
+     - ``block/netlist.tcl`` builds the netlist from the cell list with each cell's LEF pins and Verilog
+       model, whatever its function: outputs chained to inputs, clocks from a port, constants from
+       ``zr_tiehilo_1``.
+     - covered: ``tests/block.test`` block-1.x (a test flip-flop enters with its clock on port ``clk``) and
+       block-7.x (a reset edge is not a clock), and ``signoff``'s routed check on the block of every row cell

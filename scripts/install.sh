@@ -15,7 +15,7 @@ fi
 
 # Check the EDA tools, which come with the machine and not from Debian
 status=0
-for tool in magic netgen ngspice klayout signoff tclsh; do
+for tool in magic netgen ngspice klayout openroad signoff tclsh; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "install: $tool is not on PATH" >&2
         status=1
@@ -23,6 +23,10 @@ for tool in magic netgen ngspice klayout signoff tclsh; do
 done
 if [ -z "$PDK_ROOT" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" ]; then
     echo "install: PDK_ROOT does not hold sky130A" >&2
+    status=1
+fi
+if [ -z "$FLOW_HOME" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "install: FLOW_HOME does not hold the OpenROAD flow scripts" >&2
     status=1
 fi
 exit $status

@@ -94,6 +94,13 @@ test views-2.1 {inverter views are all written} -body {
         [file exists [file join $build ext zr_inv_4.spice]]
 } -result {0 {views: zr_inv_4 written} 1 1 1 1}
 
+test views-2.5 {the LEF keeps its header but not the obsolete NOWIREEXTENSIONATPIN} -body {
+    set channel [open [file join $scratch build lef zr_inv_4.lef] r]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^VERSION 5.7 ;$} $text] [regexp {NOWIREEXTENSIONATPIN} $text] [regexp {MACRO zr_inv_4} $text]
+} -result {1 0 1}
+
 test views-2.2 {logic profile: nsdm below the seam, psdm above, side to side} -body {
     gds_rects [file join $scratch build work zr_inv_4 zr_inv_4_implants.gds]
 } -result {{93 44 0 -190 2300 2720} {94 20 0 2720 2300 5630}}

@@ -11,19 +11,19 @@ On a fresh machine you need two commands. Each installs the Debian packages it n
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views of every cell, characterises it, writes Liberty and Verilog, and runs `signoff run signoff/zora.toml` |
+| `make` | builds the views of every cell, characterises it, writes Liberty and Verilog, places and routes the block of every row cell, and runs `signoff run signoff/zora.toml` |
 | `make test` | the same, then the own tests (`tclsh tests/all.tcl`); this is the test command that CI runs |
 
 `signoff` is a tool that the project needs. It is installed on the machine and judges what the project
 built (`signoff help` describes it). Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN`
 means that every failed item is listed in `signoff/pending`, which CI prints on every run.
 
-The EDA tools (Magic, netgen, ngspice, KLayout, `signoff`) and the PDK come with the machine and are found
-through `PATH` and `PDK_ROOT`. `make` stops with a message if one of them is missing.
+The EDA tools (Magic, netgen, ngspice, KLayout, OpenROAD, `signoff`), the PDK and the OpenROAD flow scripts
+come with the machine and are found through `PATH`, `PDK_ROOT` and `FLOW_HOME`. `make` stops with a message if one of them is missing.
 
 Other targets run one step each: `make views`, `make extract` (the netlists that `signoff extract`
 writes), `make char` (characterisation), `make lib` (Liberty), `make verilog` (models with specify blocks),
-`make signoff`, `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
+`make block` (the routed block, `doc/block.md`), `make signoff`, `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
 scripts), `make commit-views` (copy the rebuilt LEF, Liberty and Verilog over the committed ones),
 `make sizing` (the P/N sweeps of `zr_inv_4` and the two buffers) and `make compare` (each zr cell beside
 its twin in the kit's `sky130_fd_sc_hd` library).
@@ -157,6 +157,7 @@ The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass fo
 | liberty (OpenSTA and Yosys read it, views agree, specify delays in range) | pass |
 | arcs (tables, capacitance, leakage and energy simulated again) | pass |
 | spec rows of the tap and fill benches | pass |
+| routed (a block of every row cell, placed and routed by the OpenROAD flow scripts; DRC and LVS of its GDS) | pass |
 | lock, rebuilt (LEF, Liberty, Verilog) | pass |
 | faults (LEF pin off its shape, LEF SIZE one site wider, tap without its nwell or its substrate contact) | all four caught |
 
@@ -164,8 +165,8 @@ The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass fo
 for the tap the capacitance from VPWR to VGND that only tied wells give. The tap is judged on the view
 writer's extraction, because `signoff`'s own joins the substrate to VGND even without the tap's contact.
 
-The routed block and the chain rows are open and listed in `signoff/pending`, with every cell, study and
-fault that is not built yet.
+The chain rows are open and listed in `signoff/pending`, with every cell, study and fault that is not
+built yet.
 
 ## Tests
 
@@ -180,4 +181,5 @@ faults are in `tests/faults/`.
 | `doc/sizing.md` | the P/N sweeps of `zr_inv_4`, `zr_buf_8` and `zr_clkbuf_16` on the schematics and the extracted netlists |
 | `doc/compare.md` | each zr cell beside its kit twin: delay, slew, energy, input capacitance, leakage and area at tt and ss |
 | `doc/characterisation.md` | the characteriser, its testbenches, results, accuracy and run times |
+| `doc/block.md` | the routed block: how its netlist and platform are made, the tap distance, and the figures of a run |
 | `doc/design_review.rst` | the findings of the design reviews and what covers each |
