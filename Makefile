@@ -86,6 +86,8 @@ block: views lib
 	tclsh block/platform.tcl build/platform
 	tclsh block/netlist.tcl build/block
 	$(BLOCK_FLOW) finish
+	@tclsh block/report.tcl build/block/flow build/platform >build/block/report.md; \
+		status=$$?; cat build/block/report.md; exit $$status
 
 # Whole sign-off; SIGNOFF OPEN exits 0 while every failure is pending
 signoff: views verilog

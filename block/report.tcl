@@ -543,17 +543,16 @@ proc report::comparisons {figures} {
     variable tolerance
     variable wire_tolerance
     set metrics [dict get $figures metrics]
-    set um2 "\u00b5m\u00b2"
 
     # OpenROAD counts no filler in its instance count, area and utilisation
     set rows {}
     foreach {label own key limit format} [list \
-            "Die area ($um2)" die_area finish__design__die__area $tolerance %.2f \
-            "Core area ($um2)" core_area finish__design__core__area $tolerance %.2f \
-            "Instance area, fillers apart ($um2)" instance_area finish__design__instance__area $tolerance %.2f \
+            "Die area (um2)" die_area finish__design__die__area $tolerance %.2f \
+            "Core area (um2)" core_area finish__design__core__area $tolerance %.2f \
+            "Instance area, fillers apart (um2)" instance_area finish__design__instance__area $tolerance %.2f \
             "Utilisation" utilisation finish__design__instance__utilization $tolerance %.6f \
             "Instances, fillers apart" instance_count finish__design__instance__count $tolerance %d \
-            "Wire length (\u00b5m)" wire_length detailedroute__route__wirelength $wire_tolerance %.2f] {
+            "Wire length (um)" wire_length detailedroute__route__wirelength $wire_tolerance %.2f] {
         lappend rows [list $label [dict get $figures $own] [dict get $metrics $key] $limit $format]
     }
     return $rows
@@ -575,7 +574,7 @@ proc report::tables {figures} {
         "| Routed DRC errors | | [dict get $metrics detailedroute__route__drc_errors] | router's figure |" \
         [format "| Run time (s) | %.2f | | sum over %d stage logs |" [dict get $time seconds] [dict get $time logs]]
 
-    lappend lines "" "| Cell | Class | Count | Cell area (\u00b5m\u00b2) | Area (\u00b5m\u00b2) |" "|---|---|---:|---:|---:|"
+    lappend lines "" "| Cell | Class | Count | Cell area (um2) | Area (um2) |" "|---|---|---:|---:|---:|"
     set total 0
     set area 0.0
     dict for {master entry} [dict get $figures masters] {
