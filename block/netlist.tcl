@@ -248,7 +248,7 @@ proc netlist::describe {cell lef_path model_path} {
     if {$combinational && !$assigned} {
         fail $cell "the model has no state and no function for every output"
     }
-    if {$combinational && $assigned && ![llength $inputs]} {
+    if {$combinational && ![llength $inputs]} {
         set levels {}
         foreach name $outputs {
             dict set levels $name [evaluate $cell [dict get $functions $name] {}]
@@ -256,7 +256,7 @@ proc netlist::describe {cell lef_path model_path} {
         dict set description levels $levels
         return [dict set description role tie]
     }
-    if {$combinational && $assigned && [llength $data] == 1 && [llength $outputs] == 1} {
+    if {$combinational && [llength $data] == 1 && [llength $outputs] == 1} {
         set function [dict get $functions [lindex $outputs 0]]
         set table [list [evaluate $cell $function [list $data 0]] [evaluate $cell $function [list $data 1]]]
         set kinds {{1 0} inverter {0 1} buffer}
