@@ -99,9 +99,9 @@ folder `build/block/flow`.
 | `GPL_TIMING_DRIVEN` | 0 | timing-driven placement first removes every buffer, which would take the library's buffers out of the block |
 | `OR_SEED` | 7 | fixed seed of the detailed router |
 
-The flow changes the netlist in two ways that you will see in the instance counts. It buffers every port
-with `zr_buf_8` (28 buffers), and `repair_tie_fanout` replaces each tie instance by one instance for each
-load, so four `zr_tiehilo_1` drive one output each.
+The flow changes the netlist in two ways that you will see in the instance counts. Its port buffering
+adds `zr_buf_8` instances (4 on inputs and 24 on outputs in the run below), and `repair_tie_fanout`
+replaces each tie instance by one instance for each load, so four `zr_tiehilo_1` drive one output each.
 
 ## Results
 
