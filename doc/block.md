@@ -105,8 +105,8 @@ replaces each tie instance by one instance for each load, so four `zr_tiehilo_1`
 
 ## Results
 
-These figures are from the clean-clone CI run of 20 December 2026 (`.ci/run` with an empty HOME on this
-machine, 8 cores), as `block/report.tcl` printed them. The own figures come from the final DEF and the
+These figures are from two clean-clone CI runs of 20 December 2026 (`.ci/run` with an empty HOME on this
+machine, 8 cores), which printed the same figures through `block/report.tcl` apart from the run time. The own figures come from the final DEF and the
 platform LEF; the flow's figures come from its metrics. `make block` stops if any pair is more than 1%
 apart (2% for wire length).
 
@@ -132,9 +132,9 @@ met1 (510 um), met2 (940 um) and met3 (91 um).
 | `zr_tap_1` | 70 | 175.17 |
 | `zr_fill_1` (filler) | 1914 | 4789.59 |
 
-The flow's stages took 20.2 s in all by their logs, and the whole `block` stage of that CI run took 46 s,
-which adds the platform, the netlist and the flow's own make. The detailed router reached zero violations
-in its fourth iteration. In the same run `signoff`'s routed check passed all 9 items. A run of
+The flow's stages took 20.2 s and 23.2 s in all by their logs, and the whole `block` stage of the two runs
+took 46 s and 52 s, which adds the platform, the netlist and the flow's own make. The detailed router reached zero violations
+in its fourth iteration. In both runs `signoff`'s routed check passed all 9 items. A run of
 `signoff run signoff/zora.toml --only routed -v` on the same block in the work tree printed 1356 devices
 matched by LVS and no violation from the KLayout deck or Magic.
 
