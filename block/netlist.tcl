@@ -553,26 +553,29 @@ proc netlist::describe_all {names lef_pattern model_pattern} {
     return $cells
 }
 
+# Write DATA to PATH only where it changes, so the flow's own make keeps its stages
+proc netlist::update {path data} {
+    if {[file isfile $path]} {
+        set channel [open $path rb]
+        set old [read $channel]
+        close $channel
+        if {$old eq $data} {
+            return
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+}
+
 # Write the Verilog and SDC of the block into FOLDER
 proc netlist::write {cells folder} {
     variable top
     build $cells
     set driver [lindex [concat [with_role $cells repeater] [with_role $cells clock]] 0]
-    file mkdir $folder
-    foreach {extension text} [list v [verilog] sdc [sdc $driver]] {
-        set path [file join $folder $top.$extension]
-        if {[file isfile $path]} {
-            set channel [open $path r]
-            set old [read $channel]
-            close $channel
-            if {$old eq $text} {
-                continue
-            }
-        }
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
+    update [file join $folder $top.v] [verilog]
+    update [file join $folder $top.sdc] [sdc $driver]
     return [census]
 }
 

@@ -17,21 +17,8 @@ namespace eval platform {
     variable place_density 0.6
 }
 
-# Write a file only where its text changes, so the flow's own make keeps its stages
 proc platform::write_file {path lines} {
-    set text "[join $lines \n]\n"
-    if {[file isfile $path]} {
-        set channel [open $path r]
-        set old [read $channel]
-        close $channel
-        if {$old eq $text} {
-            return
-        }
-    }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    netlist::update $path "[join $lines \n]\n"
 }
 
 # Copy one view into the platform, failing on a missing file
@@ -43,16 +30,7 @@ proc platform::take {path folder} {
     set data [read $channel]
     close $channel
     set copy [file join $folder [file tail $path]]
-    if {[file isfile $copy]} {
-        set channel [open $copy rb]
-        set old [read $channel]
-        close $channel
-        if {$old eq $data} {
-            return $copy
-        }
-    }
-    file mkdir $folder
-    file copy -force $path $folder
+    netlist::update $copy $data
     return $copy
 }
 
