@@ -22,7 +22,7 @@ CHARACTERISED := $(CELLS:%=build/char/%/done)
 LIB_STAMP := build/lib/done
 VERILOG_STAMP := build/verilog/done
 
-.PHONY: all tools views extract char lib lib-run verilog block block-run signoff signoff-run audit audit-run verdict check test draw commit-views sizing compare clean
+.PHONY: all tools views extract char lib lib-run balance balance-run verilog block block-run signoff signoff-run audit audit-run verdict check test draw commit-views sizing compare clean
 
 # A failed cell does not stop the others: each stage records its result against every cell and the
 # later stages take the cells that are ready, so every cell gets a verdict line at the end
@@ -32,6 +32,7 @@ CHAIN = status=0; \
 	$(STAGE) extract $(MAKE) --no-print-directory -k extract || status=1; \
 	$(STAGE) char $(MAKE) --no-print-directory -k char || status=1; \
 	$(STAGE) lib $(MAKE) --no-print-directory lib-run || status=1; \
+	$(STAGE) balance $(MAKE) --no-print-directory balance-run || status=1; \
 	$(STAGE) block $(MAKE) --no-print-directory block-run || status=1; \
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1; \
 	$(STAGE) verdict tclsh audit/verdict.tcl || status=1
@@ -91,6 +92,13 @@ verilog: $(VERILOG_STAMP)
 $(VERILOG_STAMP): $(LIB_STAMP) char/verilog.tcl tcl/liberty.tcl
 	tclsh char/verilog.tcl
 	@touch $@
+
+# Rise and fall of each Liberty against an own ramp-and-capacitor run
+balance: lib $(EXTRACTED)
+	@$(MAKE) --no-print-directory balance-run
+
+balance-run:
+	tclsh audit/balance.tcl -out build/balance/report.txt
 
 # Routed block of every row cell, through the OpenROAD flow scripts
 BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \

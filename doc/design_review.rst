@@ -41,8 +41,9 @@ First review
      - blocker
      - Every chain stage drives a fanout of four. The rows are 5% at tt, 15% at every corner and 10% as a
        stretch row. The P/N ratio of ``zr_inv_4`` is swept before it is drawn.
-     - ``doc/sizing.md`` (the sweep on the schematic and on the extracted netlist). The ``set_chain`` rows are
-       open.
+     - covered: ``doc/sizing.md`` (the sweep on the schematic and on the extracted netlist) and the
+       ``set_chain`` bench, whose rows ``signoff`` judges on the extracted chain at tt and ss
+       (``doc/balance.md``)
    * - R3
      - Rise and fall tables of a cell balanced to 4% differ by about 1.2 ps at a point. Swapped, every entry
        stays within the 2 ps of ``arcs``, and no other check looked at the sense, so a planted swap passed.
@@ -51,7 +52,10 @@ First review
        and the arcs items, at every point where they differ by more than 0.5 ps. The swap is planted in the
        ss Liberty. The tt case is written too and, where the cell is balanced within 0.5 ps, kept as a listed
        miss.
-     - open (balance check and both faults)
+     - covered: ``audit/balance.tcl``, against an own ramp-and-capacitor run rather than ``set_chain`` or the
+       arcs items (B1, B2); the faults ``swap_ss_zr_inv_4`` and ``swap_tt_zr_inv_4``, and
+       ``tests/balance.test`` balance-1.x (both orders) and balance-5.x (both swaps and a swap of
+       ``zr_buf_8``)
    * - R4
      - A 4x chain restores its nodes against small strikes. Stand-ins gave no output pulse for 10 to 110 fC at
        tt and 10 to 90 fC at ss, and 10 to 40 ps noise pulses at full height never reached the output. At ss a
@@ -129,8 +133,10 @@ Second review
      - major
      - A point is masked only if its raw data reaches the planned stop time with no crossing of half the
        supply. Otherwise the run fails. The reader's tests include a truncated raw file.
-     - open (transient study); the rule is in the ``brief:study:set_strike`` and ``brief:study:raw_reader``
-       rows. A run on the extracted ``zr_inv_4`` chain (nodes n0 and n1, both states, 10 to 150 fC plus
+     - ``xcheck/raw_reader.py`` counts the chain's 200 ps pulse as masked only when its raw data reach the
+       planned stop and the log holds no aborted analysis (``tests/xcheck/test_raw_reader.py``: the same masked
+       data complete and cut short, and an aborted log). The strike bench is open, and the rule is in its
+       ``brief:study:set_strike`` row. A run on the extracted ``zr_inv_4`` chain (nodes n0 and n1, both states, 10 to 150 fC plus
        300 and 1000 fC, tt and ss, three time steps, 144 runs) never aborted. A deliberately failing
        current source inside a ``.control`` block stopped ngspice with "Timestep too small" and "tran
        simulation(s) aborted", yet ngspice exited 0, wrote the raw file up to 102.5 ps, and its measures
@@ -167,9 +173,10 @@ The sizing sweep and the runs for the second review found two more cases in the 
        The chain then has no edges to time, and ``chain_mismatch`` cannot be measured at ss. At tt the
        trailing edge arrives before a node settles, which adds a few percent of stage-to-stage mismatch.
      - major
-     - Not built yet. The bench must time tpLH and tpHL on edges that settle, and report the width of the
-       200 ps pulse at the output apart, as a masked result where it dies.
-     - ``doc/sizing.md`` (200 ps and 1000 ps sweeps); the rule is in the ``brief:study:set_chain`` row
+     - ``set_chain`` times both edges of every stage on an input rise and fall 5 ns apart, and sends the
+       200 ps pulse in a second transient, reporting width 0 with a masked flag where it dies.
+     - covered: ``study/set_chain.sp`` and ``tests/study.test``; the raw reader recomputes the figures from
+       the raw files (``xcheck/raw_reader.py``, ``tests/xcheck/test_raw_reader.py``)
    * - P2
      - ``set_strike`` sweeps 10 to 150 fC. On the extracted ``zr_inv_4`` chain at a fanout of four, no strike
        in that range on n0 or n1 moves the output past half the supply, at tt or ss. The critical charge
@@ -239,3 +246,38 @@ copy of the project, tiled the cells in KLayout and ran ``tapcell`` on rows.
        ``zr_tiehilo_1``.
      - covered: ``tests/block.test`` block-1.x (a test flip-flop enters with its clock on port ``clk``) and
        block-7.x (a reset edge is not a clock), and ``signoff``'s routed check on the block of every row cell
+
+Balance, transient study and aperture review
+--------------------------------------------
+
+A fourth review ran the extracted ``zr_inv_4`` chain and the extracted ``dfxtp_1`` with ngspice at tt and ss
+before the balance check, the transient study and the aperture window were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The balance check compared the Liberty's rise minus fall at a fanout of four with the ``set_chain``
+       stage delays. A chain stage drives real gate inputs, whose Miller charge differs between the edges, so
+       the chain's rise minus fall (-0.4 to -1.1 ps at tt, -7.8 to -8.9 ps at ss) is not the Liberty's
+       (-3.5 and -19.7 ps). The clean library failed its own check and both swap faults were refused.
+     - blocker
+     - The reference is an own ramp-and-capacitor run for each cell and corner, with rise and fall at the same
+       two points (a fanout of four and the largest load). ``set_chain`` serves its specification rows only.
+     - covered: ``make balance`` passes on the built library at tt and ss (``doc/balance.md``), and
+       ``tests/balance.test`` balance-6.1 holds the check's run of ``zr_inv_4`` at tt against a deck
+       written by hand
+   * - B2
+     - The ``arcs`` items sample rise and fall at different grid points, so their difference is not a rise
+       minus fall. With ``zr_buf_8``'s ss tables swapped, ``arcs`` passed and the reference and the swapped
+       Liberty had the same sign, so a 5% bar missed the swap.
+     - major
+     - The same shared-point run as B1. The bar is 1 ps of rise minus fall wherever the run's edges differ by
+       more than 0.5 ps.
+     - covered: ``tests/balance.test`` balance-5.4 fails a swap of ``zr_buf_8``'s ss tables

@@ -26,7 +26,7 @@ Python with `klayout`) and the pinned packages of `xcheck/requirements.txt`.
 Other targets run one step each: `make views`, `make audit` (the row audit, the pin check and their
 cross-checks, `doc/audit.md` and `doc/pins.md`; `make audit CELLS="zr_inv_4"` audits one cell), `make extract` (the netlists that `signoff extract`
 writes), `make char` (characterisation), `make lib` (Liberty), `make verilog` (models with specify blocks),
-`make block` (the routed block, `doc/block.md`), `make signoff`, `make verdict` (the verdict table, `doc/verdict.md`), `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
+`make balance` (the rise and fall balance check of each Liberty, `doc/balance.md`), `make block` (the routed block, `doc/block.md`), `make signoff`, `make verdict` (the verdict table, `doc/verdict.md`), `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
 scripts), `make commit-views` (copy the rebuilt LEF, Liberty and Verilog over the committed ones),
 `make sizing` (the P/N sweeps of `zr_inv_4` and the two buffers) and `make compare` (each zr cell beside
 its twin in the kit's `sky130_fd_sc_hd` library).
@@ -82,7 +82,8 @@ The figures below are at tt, with a 53 ps input transition and a 50 fF load, fro
 Every inverting stage is sized for equal rise and fall at tt at a fanout of four. On the extracted
 netlists the worst chain stage is 4.31% (`zr_inv_4`), 0.81% (`zr_buf_8`) and 0.74% (`zr_clkbuf_16`) apart at
 tt with the 200 ps pulse, and 7.41%, 13.02% and 13.20% at ss with a 1000 ps pulse, because the 200 ps pulse
-dies in the chain at ss. `doc/sizing.md` gives the sweeps and the commands that made them, and
+dies in the chain at ss. The `set_chain` bench of `signoff`, which times every stage on edges that settle,
+gives 1.42% at tt and 7.41% at ss for `zr_inv_4` (`doc/balance.md`). `doc/sizing.md` gives the sweeps and the commands that made them, and
 `doc/compare.md` sets every cell beside its kit twin.
 
 The two buffers place both stages in one row of fingers, with the drains on x tracks two sites apart and
