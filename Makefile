@@ -22,7 +22,7 @@ CHARACTERISED := $(CELLS:%=build/char/%/done)
 LIB_STAMP := build/lib/done
 VERILOG_STAMP := build/verilog/done
 
-.PHONY: all tools views extract char lib lib-run balance balance-run verilog block block-run signoff signoff-run audit audit-run verdict check test draw commit-views sizing compare clean
+.PHONY: all tools views extract char lib lib-run balance balance-run study study-plot study-decks verilog block block-run signoff signoff-run audit audit-run verdict check test draw commit-views sizing compare clean
 
 # A failed cell does not stop the others: each stage records its result against every cell and the
 # later stages take the cells that are ready, so every cell gets a verdict line at the end
@@ -35,6 +35,7 @@ CHAIN = status=0; \
 	$(STAGE) balance $(MAKE) --no-print-directory balance-run || status=1; \
 	$(STAGE) block $(MAKE) --no-print-directory block-run || status=1; \
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1; \
+	$(STAGE) study $(MAKE) --no-print-directory study-plot || status=1; \
 	$(STAGE) verdict tclsh audit/verdict.tcl || status=1
 
 all: tools
@@ -127,6 +128,26 @@ signoff: views verilog
 
 signoff-run:
 	signoff run signoff/zora.toml
+
+# Transient study benches through signoff sim, a few at a time, then the plots
+STUDY_BENCHES := set_chain set_noise $(foreach node,1 2 3 4,$(foreach state,0 1,set_strike_n$(node)_$(state)))
+STUDY_JOBS = $$(( $$(nproc) > 3 ? $$(nproc) / 2 : 1 ))
+
+study: $(EXTRACTED)
+	@status=0; \
+	printf '%s\n' $(STUDY_BENCHES) | xargs -P $(STUDY_JOBS) -I BENCH signoff sim signoff/zora.toml BENCH || status=1; \
+	tclsh study/plot.tcl -out build/study $(STUDY_BENCHES:%=build/signoff/zora.sim.%/spec/values.csv) || status=1; \
+	exit $$status
+
+# Plots from the benches that signoff run has just run, and the time its spec check took
+study-plot:
+	@echo 'package require json; set channel [open build/signoff/zora/report.json]; \
+		puts "study: the spec check of signoff run took [dict get [json::json2dict [read $$channel]] checks spec seconds] s"' | tclsh
+	tclsh study/plot.tcl -out build/study build/signoff/zora/spec/values.csv
+
+# Rewrite the committed strike and noise decks and their rows
+study-decks:
+	tclsh study/decks.tcl study signoff/study.toml
 
 # Row audit and pin check of each cell, their cross-checks and the agreement of each pair; every part runs.
 # The tiles always hold the tap and the fillers, so they come along with any cell named.

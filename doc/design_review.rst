@@ -64,7 +64,9 @@ First review
      - Masked points are results (width 0 with a masked flag, the measures in ``may_fail``). The critical
        charge of each node and state is found by bisection with a fixed count. Noise heights are shares of the
        corner's supply. The raw reader classifies masked points on its own.
-     - open (transient study)
+     - covered: the eight ``set_strike_nK_S`` benches and ``set_noise`` at tt and ss, with
+       ``xcheck/raw_reader.py`` as their post script (``doc/study.md``); ``tests/xcheck/test_raw_reader_study.py``
+       holds a masked strike with complete data, the same data cut short and an aborted log
    * - R5
      - Hold of the kit flip-flops is negative (``dfxtp_1`` at tt gives -29 ps and -47 ps in the kit's
        Liberty). A search over positive offsets never brackets it and returns its end, and z(k) for a 100 ps
@@ -135,8 +137,8 @@ Second review
        supply. Otherwise the run fails. The reader's tests include a truncated raw file.
      - ``xcheck/raw_reader.py`` counts the chain's 200 ps pulse as masked only when its raw data reach the
        planned stop and the log holds no aborted analysis (``tests/xcheck/test_raw_reader.py``: the same masked
-       data complete and cut short, and an aborted log). The strike bench is open, and the rule is in its
-       ``brief:study:set_strike`` row. A run on the extracted ``zr_inv_4`` chain (nodes n0 and n1, both states, 10 to 150 fC plus
+       data complete and cut short, and an aborted log), and does the same for every strike and noise run
+       (``tests/xcheck/test_raw_reader_study.py``). A run on the extracted ``zr_inv_4`` chain (nodes n0 and n1, both states, 10 to 150 fC plus
        300 and 1000 fC, tt and ss, three time steps, 144 runs) never aborted. A deliberately failing
        current source inside a ``.control`` block stopped ngspice with "Timestep too small" and "tran
        simulation(s) aborted", yet ngspice exited 0, wrote the raw file up to 102.5 ps, and its measures
@@ -183,9 +185,10 @@ The sizing sweep and the runs for the second review found two more cases in the 
        found by bisection is 250 to 254 fC at tt and 196 to 214 fC at ss, so every planned point is masked
        and every z(k) of the aperture report is zero.
      - major
-     - Not built yet. Masked points stay results, and the critical charge of each node and state is
-       searched past 150 fC, so the study reports how far the chain is from an upset.
-     - the run above (n1, ``tran 0.1p 1n``); the rule is in the ``brief:study:set_strike`` row
+     - Masked points stay results, and the critical charge of each node and state is searched from 0 to
+       2000 fC in 12 steps, so the study reports how far the chain is from an upset.
+     - covered: ``set_strike_nK_S`` prints every spec charge as masked and the critical charge of each node
+       and state (``doc/study.md``)
 
 Row audit review
 ----------------
@@ -281,3 +284,14 @@ before the balance check, the transient study and the aperture window were built
      - The same shared-point run as B1. The bar is 1 ps of rise minus fall wherever the run's edges differ by
        more than 0.5 ps.
      - covered: ``tests/balance.test`` balance-5.4 fails a swap of ``zr_buf_8``'s ss tables
+   * - B4
+     - A 1.5 ns strike transient of the extracted chain takes 3.2 s at a 1 ps step, and an ngspice start 8 s.
+       The study's 680 to 860 transients took 18 to 23 minutes on 2 cores against the 3 planned, and one
+       ``set_strike`` deck a corner ran serially, 13 minutes even on 8 cores.
+     - major
+     - One strike bench for each node and state, a 1 ps step, and a balance fault command that runs no
+       ``spec``. The CI budget counts the study at its measured cost.
+     - still open (listed): the study is split and steps at 1 ps as planned, and the balance faults run
+       ``audit/balance.tcl`` alone, but ``make study`` took 278 s on 8 cores and 814 s on 2
+       (``taskset -c 0,1``), over the 8 minutes that the plan allows on 2 cores (``doc/study.md``,
+       ``brief:study:two_cores``)

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Debian packages and tool check
 
-packages="tcl tcllib make rsync git"
+packages="tcl tcllib make rsync git gnuplot-nox"
 
 # Install missing packages
 missing=""

@@ -4,7 +4,9 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl spec.tcl]
+source [file join $root study decks.tcl]
+source [file join $root tcl ngspice.tcl]
+set scratch [makeDirectory study_scratch]
 spec::load
 
 # Read a deck into its lines
@@ -87,8 +89,124 @@ test study-1.8 {each transient writes its raw file} -body {
     lmap line $chain {expr {[regexp {^write (\S+\.raw)} $line -> name] ? $name : [continue]}}
 } -result {set_chain_edges.raw set_chain_pulse.raw}
 
+# generated decks and rows
+puts "study.test: writing the study decks into the scratch folder"
+study::write_all [file join $scratch decks] [file join $scratch study.toml]
+
+# Text of a file
+proc text_of {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test study-2.1 {the committed decks and rows are the ones the writer makes} -body {
+    set stale {}
+    foreach path [glob -directory [file join $scratch decks] *.sp] {
+        if {[text_of $path] ne [text_of [file join $root study [file tail $path]]]} {
+            lappend stale [file tail $path]
+        }
+    }
+    if {[text_of [file join $scratch study.toml]] ne [text_of [file join $root signoff study.toml]]} {
+        lappend stale study.toml
+    }
+    set stale
+} -result {}
+
+test study-2.2 {a high node takes the strike on its nfet drain and a low node on its pfet drain} -body {
+    list [study::struck_device 2 0] [study::struck_device 1 0] [study::struck_device 2 1] [study::struck_device 1 1] \
+        [study::struck_device 4 0] [study::struck_device 3 0]
+} -result {nfet pfet pfet nfet nfet pfet}
+
+test study-2.3 {the strike runs from the node to ground on a high node and from the supply on a low one} -body {
+    lmap name {set_strike_n2_0 set_strike_n2_1} {
+        lindex [regexp -inline -line {^Bstrike (\S+ \S+) I} [text_of [file join $root study $name.sp]]] 1
+    }
+} -result {{strike 0} {vpwr strike}}
+
+test study-2.4 {every strike deck holds the chain of set_chain.sp and holds its input at the state} -body {
+    set chain_cells [lsort [instances [deck_lines set_chain.sp]]]
+    set outcome {}
+    foreach path [lsort [glob -directory [file join $root study] set_strike_*.sp]] {
+        set lines [split [text_of $path] \n]
+        regexp {_(\d)\.sp$} $path -> state
+        set held [lsearch -inline -regexp $lines {^Vin }]
+        lappend outcome [expr {[lsort [instances $lines]] eq $chain_cells}] \
+            [expr {$held eq [expr {$state ? "Vin in 0 DC {vdd}" : "Vin in 0 DC 0"}]}]
+    }
+    lsort -unique $outcome
+} -result 1
+
+test study-2.5 {a strike deck runs every spec charge, a fixed count of bisection steps and each multiple} -body {
+    set written [regexp -all -inline -line {^write (\S+)\.raw} [text_of [file join $root study set_strike_n3_1.sp]]]
+    set files [lmap {line name} $written {set name}]
+    set settings [study::settings [file join $root signoff zora.toml]]
+    set expected [lmap charge [spec::var strike_charges_fc] {string cat strike_ [study::charge_label $charge]}]
+    for {set step 1} {$step <= [dict get $settings strike_bisect_steps]} {incr step} {
+        lappend expected [format bisect_b%02d $step]
+    }
+    foreach multiple [dict get $settings strike_multiples] {
+        lappend expected past_[study::multiple_label $multiple]
+    }
+    list [llength $files] [expr {$files eq $expected}]
+} -result {31 1}
+
+test study-2.6 {the bisection starts from the configured range} -body {
+    set text [text_of [file join $root study set_strike_n1_0.sp]]
+    list [regexp -line {^set low = 0$} $text] [regexp -line {^set high = 2000$} $text]
+} -result {1 1}
+
+test study-2.7 {noise heights are shares of the corner's supply, for every width and height} -body {
+    set text [text_of [file join $root study set_noise.sp]]
+    set runs [regexp -all -inline -line {^  let height_(w\d+_h\d+) = (\S+) \* \$supply$} $text]
+    set expected {}
+    foreach width [lsort -integer [spec::var noise_widths_ps]] {
+        foreach share [lsort -real [spec::var noise_heights_vdd]] {
+            lappend expected [study::noise_label $width $share] $share
+        }
+    }
+    expr {[lmap {line label share} $runs {list $label $share}] eq [lmap {label share} $expected {list $label $share}]}
+} -result 1
+
+test study-2.8 {a configuration without the study settings fails} -body {
+    set path [file join $scratch bare.toml]
+    set channel [open $path w]
+    puts $channel "\[vars\]\nstrike_multiples = \[2\]\n"
+    close $channel
+    study::settings $path
+} -returnCodes error -result "study: no strike_bisect_fc in the vars of [file join $scratch bare.toml]"
+
+# strike current by hand: Q / C on a plain capacitor
+test study-3.1 {the strike current moves a plain 1 pF capacitor by Q / C, down from a high node and up from a low one} -body {
+    set folder [file join $scratch hand]
+    ngspice::prepare $folder
+    set jobs {}
+    foreach name {set_strike_n2_0 set_strike_n2_1} {
+        set strike [lsearch -inline -regexp [split [text_of [file join $root study $name.sp]] \n] {^Bstrike }]
+        set channel [open [file join $folder $name.sp] w]
+        puts $channel [join [list "* $name strike current into 1 pF" \
+            ".param charge_fc = 100" "Vpwr vpwr 0 DC 1.8" "Vsense n2 strike 0" $strike "Cnode n2 0 1p" \
+            ".control" "tran 1p 1.3n 0 1p uic" "meas tran step find v(n2) at=1.3n" \
+            "echo \"RESULT step=\$&step\"" ".endc" ".end"] \n]
+        close $channel
+        lappend jobs [dict create deck $name.sp count 1]
+    }
+    puts "study.test: running the strike current into a capacitor"
+    set results [ngspice::run $folder $jobs]
+    set steps {}
+    foreach name {set_strike_n2_0 set_strike_n2_1} {
+        set step [dict get [lindex [dict get $results $name.sp] 0] step]
+        puts "study.test: $name moves 1 pF by [format %.5f $step] V, Q / C is 0.1 V"
+        lappend steps [expr {abs(abs($step) - 0.1) < 0.001}] [expr {$step < 0 ? "down" : "up"}]
+    }
+    set steps
+} -result {1 down 1 up}
+
 # Leave no globals behind for the test files that follow in this interpreter
-foreach name {chain cells stages expected counts count node cell line delay rise fall flat width} {
+foreach name {chain cells stages expected counts count node cell line delay rise fall flat width stale path
+        chain_cells outcome lines state held written files settings step multiple text runs share channel folder
+        jobs strike results steps} {
     unset -nocomplain $name
 }
 cleanupTests

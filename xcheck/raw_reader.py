@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -37,6 +38,17 @@ ABORTED = re.compile(r"timestep too small|aborted", re.IGNORECASE)
 
 DELAY_FIGURES = [f"{kind}{stage}_ps" for stage in range(1, STAGES + 1) for kind in ("tplh", "tphl")]
 LOG_FIGURES = DELAY_FIGURES + ["mismatch_pct", "pulse_width_ps", "pulse_masked"]
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "zora.toml"
+
+# Strike decks name their bench in the title, but signoff puts its own title on run.sp
+BENCH = re.compile(r"\bset_strike_n(\d+)_(\d+)\b")
+SENSE = re.compile(r"vsense\s+n(\d+)\s+strike\s+0", re.IGNORECASE)
+HELD = re.compile(r"vin\s+in\s+0\s+(?:dc\s+)?(\S+)", re.IGNORECASE)
+
+# Deck shares such as 0.3 miss their grid value by float rounding alone
+SHARE_SLACK = 1e-6
 
 
 class ReaderError(Exception):
@@ -244,26 +256,32 @@ def worst_stage(mismatches):
     return next(index for index, value in enumerate(mismatches) if value >= top - TIE_PCT)
 
 
-# Chain deck and log
+# Decks and logs
 
-# Read the planned stop time of each raw file from the deck as signoff ran it
-def read_plan(path):
+def read_text(path):
     try:
-        text = path.read_text(errors="replace")
+        return path.read_text(errors="replace")
     except OSError as error:
         raise ReaderError(f"{path}: cannot read: {error.strerror}") from None
+
+
+# Read a deck into lines, with continuation lines joined
+def deck_lines(path):
     lines = []
-    for line in text.splitlines():
+    for line in read_text(path).splitlines():
         if line.lstrip().startswith("+") and lines:
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line)
+    return lines
 
-    # Pair each tran of the control block with the raw files written after it
+
+# Read the stop times of the control block's trans and, in order, the tran that each raw file follows
+def read_writes(path):
     inside = False
     trans = []
     written = {}
-    for line in lines:
+    for line in deck_lines(path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -284,28 +302,37 @@ def read_plan(path):
             if name in written:
                 raise ReaderError(f"{path}: {name} is written twice")
             written[name] = len(trans) - 1
+    return trans, written
+
+
+# Read the planned stop time of each raw file from the deck as signoff ran it
+def read_plan(path):
+    trans, written = read_writes(path)
     for order, name in enumerate((EDGES, PULSE)):
         if written.get(name) != order:
             raise ReaderError(f"{path}: no write of {name} after tran {order + 1} of the control block")
     return {EDGES: trans[0], PULSE: trans[1]}
 
 
-# Read the deck's printed figures from ngspice's output
-def read_log(path):
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise ReaderError(f"{path}: cannot read: {error.strerror}") from None
+# Read every printed name and its values from ngspice's output, failing on an aborted analysis
+def read_printed(path):
+    text = read_text(path)
     for line in text.splitlines():
         if ABORTED.search(line):
             raise ReaderError(f"{path}: an analysis aborted: {line.strip()}")
-
-    # Take each printed figure once
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             found.setdefault(match.group(1), []).append(match.group(2))
+    return found
+
+
+# Read the deck's printed figures from ngspice's output
+def read_log(path):
+    found = read_printed(path)
+
+    # Take each printed figure once
     figures = {}
     for name in LOG_FIGURES:
         figures[name] = log_figure(path, found, name)
@@ -469,27 +496,445 @@ def compare_chain(deck, chain, progress=say):
     }
 
 
-def run_chain(environment):
+def run_folder(environment):
     folder = environment.get("SIGNOFF_DIR")
     if not folder:
         raise ReaderError("SIGNOFF_DIR is not set")
-    vdd = supply(environment)
-    say(f"chain run in {folder}, corner {environment.get('SIGNOFF_CORNER', 'unset')}, {vdd:g} V")
-    deck, chain = measure_chain(Path(folder), vdd)
-    figures = compare_chain(deck, chain)
+    return Path(folder)
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}", flush=True)
 
 
-MODES = {"chain": run_chain}
+def run_chain(environment, config=None):
+    folder = run_folder(environment)
+    vdd = supply(environment)
+    say(f"chain run in {folder}, corner {environment.get('SIGNOFF_CORNER', 'unset')}, {vdd:g} V")
+    deck, chain = measure_chain(folder, vdd)
+    print_figures(compare_chain(deck, chain))
+
+
+# Study settings
+
+# Gather the [vars] of a sign-off configuration and of the files it includes, none of which may set a name twice
+def read_settings(config):
+    settings = {}
+    pending = [Path(config)]
+    seen = set()
+    while pending:
+        path = pending.pop(0)
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        try:
+            document = tomllib.loads(read_text(path))
+        except tomllib.TOMLDecodeError as error:
+            raise ReaderError(f"{path}: not TOML: {error}") from None
+        variables = document.get("vars", {})
+        if not isinstance(variables, dict):
+            raise ReaderError(f"{path}: vars is not a table")
+        for name, value in variables.items():
+            if name in settings:
+                raise ReaderError(f"{path}: {name} is set again after {settings[name][1]}")
+            settings[name] = (value, path)
+
+        # Follow the includes, which name files from the project's root
+        include = document.get("include", [])
+        if isinstance(include, str):
+            include = [include]
+        if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
+            raise ReaderError(f"{path}: include is neither a path nor a list of paths")
+        pending.extend(ROOT / name for name in include)
+    return settings
+
+
+def setting(settings, name):
+    if name not in settings:
+        raise ReaderError(f"{name} is not among the [vars] of the sign-off configuration")
+    return settings[name]
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+# A list of distinct positive numbers, whole and below LIMIT where a file name holds them in digits
+def positive_list(settings, name, limit=None):
+    value, path = setting(settings, name)
+    if not isinstance(value, list) or not value:
+        raise ReaderError(f"{path}: {name} is not a list of numbers")
+    for item in value:
+        if not is_number(item) or item <= 0:
+            raise ReaderError(f"{path}: {name} holds {item!r}, not a positive number")
+        if limit is not None and (not isinstance(item, int) or item >= limit):
+            raise ReaderError(f"{path}: {name} holds {item!r}, not a whole number below {limit}")
+    if len(set(value)) != len(value):
+        raise ReaderError(f"{path}: {name} holds a value twice")
+    return value
+
+
+def charge_label(charge):
+    return f"q{charge:03d}"
+
+
+def step_label(step):
+    return f"b{step:02d}"
+
+
+def multiple_label(multiple):
+    return "x" + f"{multiple:g}".replace(".", "p")
+
+
+# Round half away from zero, as Tcl's round() does for the deck's labels
+def noise_label(width, share):
+    return f"w{width:03d}_h{math.floor(share * 100 + 0.5):03d}"
+
+
+@dataclass
+class StrikeStudy:
+    charges: list
+    low: float
+    high: float
+    steps: int
+    multiples: list
+
+    @property
+    def step(self):
+        return (self.high - self.low) / 2 ** self.steps
+
+
+def strike_study(settings):
+    charges = positive_list(settings, "strike_charges_fc", limit=1000)
+    bracket, path = setting(settings, "strike_bisect_fc")
+    if not (isinstance(bracket, list) and len(bracket) == 2 and all(is_number(item) for item in bracket)
+            and 0 <= bracket[0] < bracket[1]):
+        raise ReaderError(f"{path}: strike_bisect_fc is {bracket!r}, not a range [low, high] of charges")
+    steps, path = setting(settings, "strike_bisect_steps")
+    if not isinstance(steps, int) or isinstance(steps, bool) or not 1 <= steps <= 99:
+        raise ReaderError(f"{path}: strike_bisect_steps is {steps!r}, not a whole number from 1 to 99")
+    multiples = positive_list(settings, "strike_multiples")
+    _, path = setting(settings, "strike_multiples")
+    if len({multiple_label(multiple) for multiple in multiples}) != len(multiples):
+        raise ReaderError(f"{path}: strike_multiples holds two values with one label")
+    return StrikeStudy(charges, float(bracket[0]), float(bracket[1]), steps, multiples)
+
+
+def noise_study(settings):
+    widths = sorted(positive_list(settings, "noise_widths_ps", limit=1000))
+    heights = sorted(positive_list(settings, "noise_heights_vdd"))
+    _, path = setting(settings, "noise_heights_vdd")
+    if len({noise_label(widths[0], share) for share in heights}) != len(heights):
+        raise ReaderError(f"{path}: noise_heights_vdd holds two shares with one label")
+    return widths, heights
+
+
+def flag(path, found, name):
+    value = log_figure(path, found, name)
+    if value not in (0.0, 1.0):
+        raise ReaderError(f"{path}: {name} is {value:g}, neither 0 nor 1")
+    return value == 1.0
+
+
+# Planned stop of each named raw file, which the deck must write in that order and no others
+def planned_stops(path, names):
+    trans, written = read_writes(path)
+    if list(written) != names:
+        missing = [name for name in names if name not in written]
+        extra = [name for name in written if name not in names]
+        if missing:
+            raise ReaderError(f"{path}: no write of {missing[0]}")
+        if extra:
+            raise ReaderError(f"{path}: a write of {extra[0]}, which the study plans no run for")
+        raise ReaderError(f"{path}: the raw files are written out of the study's order")
+    stops = {}
+    for name in names:
+        if written[name] < 0:
+            raise ReaderError(f"{path}: {name} is written before any tran")
+        stops[name] = trans[written[name]]
+    return stops
+
+
+def high(node, state):
+    return bool(state) if node % 2 else not state
+
+
+# Strike study
+
+@dataclass
+class StrikeRun:
+    label: str
+    planned: float
+    printed: float
+    deck_width: float
+    deck_masked: bool
+    width: float
+    masked: bool
+    charge: float
+
+
+def held_state(path, text, vdd):
+    if text.lower() == "{vdd}":
+        return 1
+    try:
+        level = spice_number(text)
+    except ValueError:
+        raise ReaderError(f"{path}: cannot read the held input '{text}'") from None
+    if level == 0:
+        return 0
+    if abs(level - vdd) <= SUPPLY_SLACK:
+        return 1
+    raise ReaderError(f"{path}: the input is held at {text}, neither 0 nor the supply")
+
+
+# Find the struck node and the held input from the title, or else from the sense and input sources
+def strike_target(path, vdd):
+    lines = deck_lines(path)
+    senses = [match for match in (SENSE.fullmatch(line.strip()) for line in lines) if match]
+    helds = [match for match in (HELD.fullmatch(line.strip()) for line in lines) if match]
+    if len(senses) > 1 or len(helds) > 1:
+        raise ReaderError(f"{path}: more than one Vsense or Vin line")
+    node = int(senses[0].group(1)) if senses else None
+    state = held_state(path, helds[0].group(1), vdd) if helds else None
+
+    # Check a title that names the bench against the deck's sources
+    named = BENCH.search(lines[0]) if lines else None
+    if named:
+        title_node, title_state = int(named.group(1)), int(named.group(2))
+        if node is not None and node != title_node:
+            raise ReaderError(f"{path}: the title names n{title_node} but Vsense strikes n{node}")
+        if state is not None and state != title_state:
+            raise ReaderError(f"{path}: the title holds the input at {title_state} but Vin holds it at {state}")
+        node, state = title_node, title_state
+    if node is None or state is None:
+        source = "Vsense nK strike 0" if node is None else "Vin in 0 DC"
+        raise ReaderError(f"{path}: the title names no set_strike_nK_S bench and no {source} line names "
+                          f"the {'node' if node is None else 'state'}")
+    if not 1 <= node <= STAGES or state not in (0, 1):
+        raise ReaderError(f"{path}: no chain node n{node} with the input held at {state}")
+    return node, state
+
+
+# Width in ps of the pulse out of n4, or None where v(n4) never leaves its steady level
+def upset_width(raw, time, out, half, steady_high):
+    away, back = (-1, 1) if steady_high else (1, -1)
+    start = first_crossing(time, out, half, away)
+    if start is None:
+        return None
+    end = first_crossing(time, out, half, back, after=start)
+    if end is None:
+        raise ReaderError(f"{raw.path}: v(n4) leaves its level at {start * 1e12:.3f} ps and is not back by the end")
+    return (end - start) * 1e12
+
+
+# Raw files of a strike run, in the order the deck writes them
+def strike_files(study):
+    return ([f"strike_{charge_label(charge)}.raw" for charge in study.charges]
+            + [f"bisect_{step_label(step)}.raw" for step in range(1, study.steps + 1)]
+            + [f"past_{multiple_label(multiple)}.raw" for multiple in study.multiples])
+
+
+def measure_strike(folder, vdd, study, progress=say):
+    node, state = strike_target(folder / DECK, vdd)
+    struck = f"v(n{node})"
+    steady_high = high(STAGES, state)
+    progress(f"read {folder / DECK}: n{node} struck, {'high' if high(node, state) else 'low'}, "
+             f"with the input held at {state} and n{STAGES} {'high' if steady_high else 'low'}")
+    names = strike_files(study)
+    stops = planned_stops(folder / DECK, names)
+    progress(f"read {folder / DECK}: {len(names)} runs planned")
+    log = folder / LOG
+    found = read_printed(log)
+    half = vdd / 2
+
+    # Read one run and class it, with the deck's figures beside
+    def measure(label, name, planned, printed=None):
+        raw = RawFile.read(folder / name)
+        check_run(raw, stops[name], vdd)
+        time = raw.vector("time")
+        waves = nodes(raw, ["v(in)", "v(n4)", struck, "i(vsense)"])
+        for vector, level in ((struck, high(node, state)), ("v(n4)", steady_high)):
+            start = waves[vector][0]
+            if (start >= half) != level:
+                raise ReaderError(f"{raw.path}: {vector} starts at {start:.4f} V, where the held input sets it "
+                                  f"{'high' if level else 'low'}")
+        width = upset_width(raw, time, waves["v(n4)"], half, steady_high)
+        charge = float(np.trapezoid(np.abs(waves["i(vsense)"]), time)) * 1e15
+        progress(f"read {raw.path}: {'binary' if raw.binary else 'ASCII'}, {raw.points} points to "
+                 f"{time[-1] * 1e9:.4f} ns, {'masked' if width is None else f'{width:.3f} ps out'}")
+        return StrikeRun(label, planned, printed, log_figure(log, found, f"width_{label}_ps"),
+                         flag(log, found, f"masked_{label}"), width or 0.0, width is None, charge)
+
+    runs = [measure(charge_label(charge), f"strike_{charge_label(charge)}.raw", float(charge))
+            for charge in study.charges]
+
+    # Replay the bisection with the reader's own classes
+    low, high_charge = study.low, study.high
+    for step in range(1, study.steps + 1):
+        label = step_label(step)
+        middle = (low + high_charge) / 2
+        run = measure(label, f"bisect_{label}.raw", middle, log_figure(log, found, f"charge_{label}_fc"))
+        runs.append(run)
+        if run.masked:
+            low = middle
+        else:
+            high_charge = middle
+
+    # Strike past the reader's own critical charge
+    for multiple in study.multiples:
+        label = multiple_label(multiple)
+        runs.append(measure(label, f"past_{label}.raw", multiple * high_charge,
+                            log_figure(log, found, f"charge_{label}_fc")))
+    deck = {name: log_figure(log, found, name) for name in ("qcrit_fc", "qcrit_low_fc")}
+    return runs, deck, {"qcrit_fc": high_charge, "qcrit_low_fc": low}
+
+
+def compare_strike(runs, deck, reader, study, progress=say):
+    classes = {True: "masked", False: "upset"}
+    progress(f"{'run':6} {'plan fC':>9} {'deck fC':>9} {'raw fC':>9} {'off %':>8} "
+             f"{'deck ps':>9} {'raw ps':>9}  {'deck':7} raw")
+    for run in runs:
+        printed = "-" if run.printed is None else f"{run.printed:.3f}"
+        off = f"{100 * abs(run.charge - run.planned) / run.planned:.3f}" if run.planned > 0 else "-"
+        progress(f"{run.label:6} {run.planned:9.3f} {printed:>9} {run.charge:9.3f} {off:>8} "
+                 f"{run.deck_width:9.3f} {run.width:9.3f}  {classes[run.deck_masked]:7} {classes[run.masked]}")
+    progress(f"critical charge deck {deck['qcrit_fc']:.4f} fC above {deck['qcrit_low_fc']:.4f} fC, "
+             f"raw {reader['qcrit_fc']:.4f} fC above {reader['qcrit_low_fc']:.4f} fC, "
+             f"steps of {study.step:.4f} fC")
+    charged = [run for run in runs if run.planned > 0]
+    if not charged:
+        raise ReaderError("no run has a planned charge above 0 to hold the strike current against")
+    return {
+        "reader_width_diff_ps": max(abs(run.deck_width - run.width) for run in runs),
+        "reader_masked_diff": sum(run.deck_masked != run.masked for run in runs),
+        "reader_qcrit_diff_steps": abs(deck["qcrit_fc"] - reader["qcrit_fc"]) / study.step,
+        "reader_charge_diff_pct": max(100 * abs(run.charge - run.planned) / run.planned for run in charged),
+    }
+
+
+def run_strike(environment, config=CONFIG):
+    folder = run_folder(environment)
+    vdd = supply(environment)
+    say(f"strike run in {folder}, corner {environment.get('SIGNOFF_CORNER', 'unset')}, {vdd:g} V")
+    study = strike_study(read_settings(config))
+    say(f"read {config}: {len(study.charges)} charges, bisection from {study.low:g} to {study.high:g} fC "
+        f"in {study.steps} steps, {len(study.multiples)} multiples")
+    runs, deck, reader = measure_strike(folder, vdd, study)
+    print_figures(compare_strike(runs, deck, reader, study))
+
+
+# Noise study
+
+@dataclass
+class NoiseRun:
+    width: int
+    share: float
+    asked: float
+    peak: float
+    least: float
+    reached: bool
+
+
+# Index of the deck's least height in the grid, len(heights) where none reached n4
+def deck_height(path, found, width, heights):
+    label = f"w{width:03d}"
+    least = log_figure(path, found, f"least_height_{label}")
+    unreached = flag(path, found, f"unreached_{label}")
+    if unreached:
+        if least != 0:
+            raise ReaderError(f"{path}: unreached_{label} is 1 but least_height_{label} is {least:g}")
+        return len(heights)
+    for index, share in enumerate(heights):
+        if abs(least - share) <= SHARE_SLACK:
+            return index
+    raise ReaderError(f"{path}: least_height_{label} is {least:g}, no height of the grid")
+
+
+# Raw files of a noise run by width and share, in the order the deck writes them
+def noise_files(widths, heights):
+    return {(width, share): f"noise_{noise_label(width, share)}.raw" for width in widths for share in heights}
+
+
+def measure_noise(folder, vdd, widths, heights, progress=say):
+    names = noise_files(widths, heights)
+    stops = planned_stops(folder / DECK, list(names.values()))
+    progress(f"read {folder / DECK}: {len(widths)} widths by {len(heights)} heights planned")
+    log = folder / LOG
+    found = read_printed(log)
+    deck = {width: deck_height(log, found, width, heights) for width in widths}
+    for path in sorted(folder.glob("noise_*.raw")):
+        if path.name not in names.values():
+            raise ReaderError(f"{path}: extra, no run of the grid writes this file")
+    half = vdd / 2
+
+    # Walk each width's heights up to the first that reaches n4
+    runs = []
+    reader = {}
+    for width in widths:
+        reader[width] = len(heights)
+        for index, share in enumerate(heights):
+            path = folder / names[(width, share)]
+            if reader[width] < len(heights):
+                if path.exists():
+                    raise ReaderError(f"{path}: extra, the {width} ps pulse reached n4 at a lower height")
+                continue
+            if not path.exists():
+                raise ReaderError(f"{path}: missing, though no lower height of the {width} ps pulse reached n4")
+            raw = RawFile.read(path)
+            check_run(raw, stops[path.name], vdd)
+            waves = nodes(raw, ["v(in)", "v(n0)", "v(n4)"])
+            if waves["v(n4)"][0] < half:
+                raise ReaderError(f"{path}: v(n4) starts at {waves['v(n4)'][0]:.4f} V, low with the input held at 0")
+            least = float(np.min(waves["v(n4)"]))
+            run = NoiseRun(width, share, share * vdd, float(np.max(waves["v(in)"])), least, least < half)
+            progress(f"read {path}: {'binary' if raw.binary else 'ASCII'}, {raw.points} points to "
+                     f"{raw.vector('time')[-1] * 1e9:.4f} ns, n4 {'reached' if run.reached else 'kept'}")
+            runs.append(run)
+            if run.reached:
+                reader[width] = index
+    return runs, deck, reader
+
+
+def compare_noise(runs, deck, reader, heights, progress=say):
+    progress(f"{'width ps':>8} {'share':>6} {'asked V':>8} {'in V':>8} {'off %':>8} {'n4 least V':>10}  n4")
+    for run in runs:
+        progress(f"{run.width:8d} {run.share:6g} {run.asked:8.4f} {run.peak:8.4f} "
+                 f"{100 * abs(run.peak - run.asked) / run.asked:8.3f} {run.least:10.4f}  "
+                 f"{'reached' if run.reached else 'kept'}")
+
+    def height(index):
+        return "none" if index == len(heights) else f"{heights[index]:g}"
+
+    for width in deck:
+        progress(f"least height of the {width} ps pulse deck {height(deck[width])} raw {height(reader[width])}")
+    return {
+        "reader_height_diff_steps": max(abs(deck[width] - reader[width]) for width in deck),
+        "reader_input_diff_pct": max(100 * abs(run.peak - run.asked) / run.asked for run in runs),
+    }
+
+
+def run_noise(environment, config=CONFIG):
+    folder = run_folder(environment)
+    vdd = supply(environment)
+    say(f"noise run in {folder}, corner {environment.get('SIGNOFF_CORNER', 'unset')}, {vdd:g} V")
+    widths, heights = noise_study(read_settings(config))
+    say(f"read {config}: widths {' '.join(map(str, widths))} ps, heights {' '.join(f'{share:g}' for share in heights)}")
+    runs, deck, reader = measure_noise(folder, vdd, widths, heights)
+    print_figures(compare_noise(runs, deck, reader, heights))
+
+
+MODES = {"chain": run_chain, "strike": run_strike, "noise": run_noise}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Read the raw files of a signoff run and check the deck's figures")
     parser.add_argument("mode", choices=sorted(MODES), help="which bench's run to check")
+    parser.add_argument("--config", type=Path, default=CONFIG,
+                        help="sign-off configuration whose [vars], with its includes', set the study")
     arguments = parser.parse_args(argv)
     try:
-        MODES[arguments.mode](os.environ)
+        MODES[arguments.mode](os.environ, arguments.config)
     except ReaderError as error:
         print(f"raw_reader: {error}", file=sys.stderr, flush=True)
         return 2

@@ -478,7 +478,7 @@ def test_supply_within_a_millivolt(cases, tmp_path):
 
 
 def test_unknown_mode_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "strike"], cwd=ROOT, capture_output=True, text=True)
-    say(f"strike: exit {result.returncode}")
+    result = subprocess.run([sys.executable, str(SCRIPT), "glitch"], cwd=ROOT, capture_output=True, text=True)
+    say(f"glitch: exit {result.returncode}")
     assert result.returncode != 0
     assert "invalid choice" in result.stderr

@@ -1,0 +1,145 @@
+# Transient study
+
+The study measures how the four-inverter chain of `set_chain` (four `zr_inv_4` stages at a fanout of four,
+driven through a fifth) passes on a particle strike inside it and a noise pulse at its input. Every bench is
+a `signoff` bench, so it runs on the extracted netlists at tt and ss, and every figure is recomputed from
+the raw files by `xcheck/raw_reader.py`, the benches' post script. `doc/balance.md` covers `set_chain`
+itself.
+
+| Bench | Deck | What it prints |
+|---|---|---|
+| `set_strike_nK_S` (K = 1 to 4, S = 0, 1) | `study/set_strike_nK_S.sp` | the output width at n4 after each charge of the specification (10 to 150 fC), the critical charge, and the width at 1.25, 1.5, 2 and 3 times it |
+| `set_noise` | `study/set_noise.sp` | for each pulse width of the specification, the least height that reaches n4, or an unreached flag |
+
+`study/decks.tcl` writes the nine decks and their rows and goals in `signoff/study.toml`, which
+`signoff/zora.toml` includes. The files are committed, and `tests/study.test` fails when they differ from
+what the writer makes. After a change to the chain keys of the specification or to the study settings of
+`signoff/zora.toml`, you rewrite them with `make study-decks`.
+
+## Strike benches
+
+The chain input is held at S, so n1 and n3 are at S and n2 and n4 at its inverse. A high node takes the
+strike on the drain of its off nfet, which pulls it down, so the current runs from the node to ground. A
+low node takes it on its off pfet's drain and the current runs from VPWR into the node. The current is a
+double exponential from 100 ps, I(t) = Q (exp(-t/50 ps) - exp(-t/5 ps)) / (50 ps - 5 ps), whose integral
+is Q. It flows through a 0 V sense source, so the raw file holds it.
+
+Each bench is one ngspice process with a 1 ps step and a 1.3 ns run for every point.
+
+| Step | Charges | Settings |
+|---|---|---|
+| Widths | 10 to 150 fC in 10 fC steps | `strike_charges_fc` (specification) |
+| Critical charge | bisection from 0 to 2000 fC, 12 steps (0.49 fC) | `strike_bisect_fc`, `strike_bisect_steps` (`signoff/zora.toml`) |
+| Past it | 1.25, 1.5, 2 and 3 times the critical charge | `strike_multiples` (`signoff/zora.toml`) |
+
+The critical charge is the upper end of the final bracket, the least charge that was seen to move n4 past
+half the supply. A point that never does prints width 0 and `masked_L = 1`. The raw reader counts it
+masked only where the raw data reach the planned stop and the log holds no aborted analysis, and fails the
+run otherwise. It replays the bisection with its own classes, integrates the sense current of every run
+and prints four figures, which `[[goal]]`s bound for every bench.
+
+| Reader figure | Bound |
+|---|---|
+| `reader_width_diff_ps`, largest width difference | 1 ps |
+| `reader_masked_diff`, points classed differently | 0 |
+| `reader_qcrit_diff_steps`, critical charge difference | 1 bisection step |
+| `reader_charge_diff_pct`, integrated against planned charge | 1% |
+
+## Noise bench
+
+The chain input rests at 0 and takes one pulse a run, 5 ps edges and the width measured at half height.
+The heights are shares of the corner's supply (0.2 to 1.0), so a pulse never rises above it. For each width
+the deck steps up the heights and stops at the first that takes n4 below half the supply. The reader checks
+the same walk from the raw files, gives the difference of the least heights in grid steps (bound 1) and
+holds every pulse's height at the input against the share asked for (bound 1%).
+
+## Running
+
+`make study` runs the ten benches of the study (with `set_chain`) through `signoff sim`, half as many at
+once as there are cores, and draws the plots with `study/plot.tcl` into `build/study/`: `noise.png`,
+`strike_tt.png`, `strike_ss.png`, the data and the gnuplot script, and `study.md` with the tables below.
+`make` and `make test` run the same benches inside `signoff run` and draw the plots from its
+`build/signoff/zora/spec/values.csv` in the `study` stage, which also prints how long the spec check took.
+You run one bench with `signoff sim signoff/zora.toml set_strike_n2_0`.
+
+## Results
+
+The figures are from the `make study` run that started at 2026-12-20 10:41 on 8 cores. Every reader figure
+of that run met its bound. The largest were 0.0001 ps for a width, 0.0028 steps for a critical charge,
+0.0083% for a charge and 0 for the masked classes and the noise heights.
+
+Critical charge (fC):
+
+| Node | Input | Node level | Struck drain | tt | ss |
+|---|---|---|---|---:|---:|
+| n1 | 0 | low | pfet | 247.6 | 194.3 |
+| n1 | 1 | high | nfet | 259.3 | 218.8 |
+| n2 | 0 | high | nfet | 246.6 | 206.5 |
+| n2 | 1 | low | pfet | 239.3 | 186.0 |
+| n3 | 0 | low | pfet | 216.8 | 168.9 |
+| n3 | 1 | high | nfet | 222.2 | 180.7 |
+| n4 | 0 | high | nfet | 149.4 | 116.7 |
+| n4 | 1 | low | pfet | 162.1 | 113.3 |
+
+Every charge of the specification is masked on n1, n2 and n3 at both corners. The output node n4 is not as
+far from an upset. At tt a 150 fC strike on n4 with the input at 0 leaves an 11.1 ps pulse, and at ss every
+strike on n4 from 120 fC up passes.
+
+| Strike on n4 | 120 fC | 130 fC | 140 fC | 150 fC |
+|---|---:|---:|---:|---:|
+| input 0, tt (ps) | masked | masked | masked | 11.1 |
+| input 1, tt (ps) | masked | masked | masked | masked |
+| input 0, ss (ps) | 28.1 | 54.5 | 71.7 | 86.8 |
+| input 1, ss (ps) | 47.6 | 75.2 | 94.9 | 116.1 |
+
+Output width (ps) past the critical charge:
+
+| Node | Input | 1.25x tt | 1.5x tt | 2x tt | 3x tt | 1.25x ss | 1.5x ss | 2x ss | 3x ss |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| n1 | 0 | 236.9 | 262.3 | 286.7 | 315.0 | 317.6 | 343.4 | 370.0 | 400.2 |
+| n1 | 1 | 228.3 | 252.1 | 274.8 | 301.4 | 305.8 | 328.6 | 352.9 | 381.1 |
+| n2 | 0 | 216.8 | 246.6 | 270.0 | 297.0 | 282.3 | 313.3 | 338.6 | 367.3 |
+| n2 | 1 | 229.7 | 259.2 | 284.2 | 312.8 | 316.4 | 347.5 | 374.7 | 405.1 |
+| n3 | 0 | 192.1 | 234.9 | 262.5 | 291.7 | 258.1 | 306.5 | 336.1 | 366.7 |
+| n3 | 1 | 182.9 | 225.2 | 253.3 | 281.5 | 234.8 | 289.0 | 319.1 | 348.7 |
+| n4 | 0 | 77.0 | 114.6 | 167.2 | 206.4 | 80.4 | 123.3 | 185.9 | 235.1 |
+| n4 | 1 | 92.8 | 137.1 | 194.5 | 220.8 | 98.2 | 152.4 | 230.8 | 266.5 |
+
+At the same multiple of its critical charge and the same input, a strike on n1, n2 or n3 leaves a pulse at
+n4 that is 1.3 to 4.0 times as wide as a strike on n4 itself.
+
+Least height of an input pulse that reaches n4, as a share of the supply:
+
+| Width (ps) | 10 | 20 | 30 | 40 | 60 | 80 | 100 | 150 | 200 | 300 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | unreached | unreached | unreached | unreached | unreached | unreached | unreached | unreached | 0.9 | 0.7 |
+| ss | unreached | unreached | unreached | unreached | unreached | unreached | unreached | unreached | unreached | 0.9 |
+
+## Hand check
+
+`tests/study.test` study-3.1 takes the `Bstrike` line of `set_strike_n2_0` (a high node) and of
+`set_strike_n2_1` (a low node), sets 100 fC and drives a plain 1 pF capacitor with no device. In its run of
+2026-12-20 10:50 the capacitor moved by -0.09997 V and +0.09997 V, against Q / C = 0.1 V, so a factor of
+2 in the normalisation or a current in the wrong sense fails the test. The reader's `reader_input_diff_pct`
+holds every noise pulse's height at the chain input against the share asked for, and was 0.0000% at both
+corners.
+
+## Run time
+
+| Run | Cores | Time |
+|---|---|---:|
+| `make study`, 2026-12-20 10:41 | 8 | 278 s |
+| `taskset -c 0,1 make study`, 2026-12-20 10:46 | 2 | 814 s |
+
+Each strike bench takes about 85 s a corner and `set_noise` about 3 minutes, most of it in the 8 widths
+that no height reaches. The CPU time was 31.4 minutes on 8 cores and 26.1 minutes on 2. The 2-core time is
+over the 8 minutes that the plan allows the study, and the miss stands in `signoff/pending` as
+`brief:study:two_cores` with these figures.
+
+## Tests
+
+| File | Holds |
+|---|---|
+| `tests/study.test` | the decks to the chain keys of the specification and to their writer, the struck drain by node level (both levels, both states), the charges, bisection count and multiples of every strike deck, the noise heights as shares, a configuration without the study settings (fails), and the hand check above |
+| `tests/xcheck/test_raw_reader_study.py` | a masked strike with complete data (masked), cut short and with an aborted log (both fail), a bisection that the deck classed differently, a doubled charge, largest and least figures with unequal values in both orders, noise runs with a height file missing or extra (both fail), a pulse 10% short, and missing and garbled raw files, logs, decks and settings |
+| `tests/plot.test` | the plots and tables from complete, split, garbled and incomplete `values.csv` files, and a missing or failing gnuplot |
