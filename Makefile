@@ -22,7 +22,7 @@ CHARACTERISED := $(CELLS:%=build/char/%/done)
 LIB_STAMP := build/lib/done
 VERILOG_STAMP := build/verilog/done
 
-.PHONY: all tools views extract char lib lib-run balance balance-run study study-plot study-decks verilog block block-run signoff signoff-run audit audit-run verdict check test draw commit-views sizing compare clean
+.PHONY: all tools views extract char lib lib-run balance balance-run study study-plot study-decks aperture aperture-run verilog block block-run signoff signoff-run audit audit-run verdict check test draw commit-views sizing compare clean
 
 # A failed cell does not stop the others: each stage records its result against every cell and the
 # later stages take the cells that are ready, so every cell gets a verdict line at the end
@@ -36,6 +36,7 @@ CHAIN = status=0; \
 	$(STAGE) block $(MAKE) --no-print-directory block-run || status=1; \
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff-run || status=1; \
 	$(STAGE) study $(MAKE) --no-print-directory study-plot || status=1; \
+	$(STAGE) aperture $(MAKE) --no-print-directory aperture-run || status=1; \
 	$(STAGE) verdict tclsh audit/verdict.tcl || status=1
 
 all: tools
@@ -144,6 +145,13 @@ study-plot:
 	@echo 'package require json; set channel [open build/signoff/zora/report.json]; \
 		puts "study: the spec check of signoff run took [dict get [json::json2dict [read $$channel]] checks spec seconds] s"' | tclsh
 	tclsh study/plot.tcl -out build/study build/signoff/zora/spec/values.csv
+
+# Aperture window of the kit flip-flops and EQ 2 over the strike widths of signoff run
+aperture: signoff
+	@$(MAKE) --no-print-directory aperture-run
+
+aperture-run:
+	tclsh study/aperture.tcl -values build/signoff/zora/spec/values.csv
 
 # Rewrite the committed strike and noise decks and their rows
 study-decks:

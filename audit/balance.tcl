@@ -175,18 +175,10 @@ proc balance::points {arc} {
 
 # Subcircuit ports of an extracted netlist
 proc balance::ports {path cell} {
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "balance: $cell: no netlist at $path"
+    if {[catch {ngspice::subckt_ports $path $cell} ports]} {
+        error "balance: $cell: $ports"
     }
-    set text [read $channel]
-    close $channel
-    foreach line [ngspice::lines $text] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            return [lrange $words 2 end]
-        }
-    }
-    error "balance: $cell: no .subckt $cell in $path"
+    return $ports
 }
 
 # Node of a port in the deck

@@ -605,33 +605,10 @@ proc compare::text {path} {
 
 # Parse the cell group of one cell out of a Liberty file, which may be large
 proc compare::liberty_cell {path cell} {
-    set text [text $path]
-    set pattern [string map [list NAME [string map {. \\.} $cell]] {(?:^|\s)cell\s*\(\s*"?NAME"?\s*\)\s*\{}]
-    if {![regexp -indices $pattern $text match]} {
-        error "compare: $cell: no cell group in $path"
+    if {[catch {liberty_reader::cell_group [text $path] $cell $path} group]} {
+        error "compare: $cell: $group"
     }
-    set open [lindex $match 1]
-    set depth 0
-    set length [string length $text]
-    for {set index $open} {$index < $length} {incr index} {
-        switch -- [string index $text $index] {
-            "\{" {incr depth}
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    break
-                }
-            }
-        }
-    }
-    if {$depth != 0} {
-        error "compare: $cell: cell group not closed in $path"
-    }
-    set body [string range $text [lindex $match 0] $index]
-    if {[catch {liberty_reader::parse "library (part) \{\n$body\n\}" $path} library]} {
-        error "compare: $cell: $library"
-    }
-    return [liberty_reader::group $library cell $cell]
+    return $group
 }
 
 # Group of an arc from INPUT to OUTPUT: timing or internal_power

@@ -75,7 +75,9 @@ First review
      - Searches bracket from negative to positive offsets, and a bracket that does not straddle fails. A
        rising glitch takes setup(rise) + hold(fall) and a falling one setup(fall) + hold(rise). One point per
        corner is compared with the kit's Liberty.
-     - open (aperture study and its EQ 2 test)
+     - covered: ``study/aperture.tcl`` brackets hold from -400 to +400 ps and setup from -200 to +600 ps and
+       fails a bracket that does not straddle; ``tests/aperture.test`` holds the pairing, EQ 2 in both orders
+       and the setup(fall) comparison with the kit's Liberty (``doc/aperture.md``)
    * - R6
      - The li1 part of the L1M1 via is 0.17 um square. A 0.34 um pin moved 0.005 um still holds it on the
        crossing, and an L-shaped pin moved along one arm keeps access through the other, so a pin moved just
@@ -295,3 +297,22 @@ before the balance check, the transient study and the aperture window were built
        ``audit/balance.tcl`` alone, but ``make study`` took 278 s on 8 cores and 814 s on 2
        (``taskset -c 0,1``), over the 8 minutes that the plan allows on 2 cores (``doc/study.md``,
        ``brief:study:two_cores``)
+   * - B3
+     - Below a cut-off D is never captured, so the short end of a setup bracket has no clock-to-Q and the
+       runner stopped on the failed measure. Near the cut-off clock-to-Q climbs steeply, and five secant steps
+       were 14 to 176 ps off on the measured curves.
+     - major
+     - A run with no Q edge and no abort counts as past the 10% point. Each search runs both ends of its
+       bracket, bisects six times and ends with one secant step where the failing end has a Q edge, nine runs
+       in all.
+     - covered: ``study/aperture.tcl`` classes each run in its control block without a failing measure, and
+       the Tcl side replays every offset; ``tests/aperture.test`` holds a search whose failing end never
+       captures, an aborted run and a bracket that does not straddle
+   * - B5
+     - On the extracted ``dfxtp_1`` the 10% setup is 75.2 ps for a rising D and 118.9 ps for a falling D, and
+       the kit's Liberty gives 50.8 and 103.3 ps. Setup(rise) against the kit's setup(fall) is nearer than the
+       true pairing, so a comparison on setup(rise) cannot catch a swapped edge.
+     - minor
+     - Setup(fall) is compared with the kit's, and setup(fall) must be above setup(rise).
+     - covered: ``aperture::kit_check`` (25% on setup(fall)); ``tests/aperture.test`` fails the measured
+       ``dfxtp_1`` with its setup edges swapped

@@ -269,3 +269,31 @@ proc liberty_reader::Numbers {text what where} {
     }
     return $values
 }
+
+# Parse the group of one cell out of the TEXT of a Liberty file, which may be large; errors name the file, not the cell
+proc liberty_reader::cell_group {text cell {path ""}} {
+    set pattern [string map [list NAME [string map {. \\.} $cell]] {(?:^|\s)cell\s*\(\s*"?NAME"?\s*\)\s*\{}]
+    if {![regexp -indices $pattern $text match]} {
+        error "no cell group in $path"
+    }
+    set open [lindex $match 1]
+    set depth 0
+    set length [string length $text]
+    for {set index $open} {$index < $length} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" {incr depth}
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    break
+                }
+            }
+        }
+    }
+    if {$depth != 0} {
+        error "cell group not closed in $path"
+    }
+    set body [string range $text [lindex $match 0] $index]
+    set library [parse "library (part) \{\n$body\n\}" $path]
+    return [group $library cell $cell]
+}

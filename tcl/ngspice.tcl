@@ -46,6 +46,22 @@ proc ngspice::lines {text} {
     return $lines
 }
 
+# Ports of a subcircuit in a netlist file
+proc ngspice::subckt_ports {path cell} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "no netlist at $path"
+    }
+    set text [read $channel]
+    close $channel
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "no .subckt $cell in $path"
+}
+
 # Accept a finite decimal number
 proc ngspice::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]

@@ -26,7 +26,7 @@ Python with `klayout`) and the pinned packages of `xcheck/requirements.txt`.
 Other targets run one step each: `make views`, `make audit` (the row audit, the pin check and their
 cross-checks, `doc/audit.md` and `doc/pins.md`; `make audit CELLS="zr_inv_4"` audits one cell), `make extract` (the netlists that `signoff extract`
 writes), `make char` (characterisation), `make lib` (Liberty), `make verilog` (models with specify blocks),
-`make balance` (the rise and fall balance check of each Liberty, `doc/balance.md`), `make study` (the strike and noise benches and their plots, `doc/study.md`), `make block` (the routed block, `doc/block.md`), `make signoff`, `make verdict` (the verdict table, `doc/verdict.md`), `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
+`make balance` (the rise and fall balance check of each Liberty, `doc/balance.md`), `make study` (the strike and noise benches and their plots, `doc/study.md`), `make aperture` (setup and hold of the kit flip-flops and EQ 2, `doc/aperture.md`), `make block` (the routed block, `doc/block.md`), `make signoff`, `make verdict` (the verdict table, `doc/verdict.md`), `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
 scripts), `make commit-views` (copy the rebuilt LEF, Liberty and Verilog over the committed ones),
 `make sizing` (the P/N sweeps of `zr_inv_4` and the two buffers) and `make compare` (each zr cell beside
 its twin in the kit's `sky130_fd_sc_hd` library).
