@@ -11,7 +11,7 @@ On a fresh machine you need two commands. Each installs the Debian packages it n
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views of every cell, audits each against the row template, characterises it, writes Liberty and Verilog, places and routes the block of every row cell, runs `signoff run signoff/zora.toml`, and ends with one verdict line a cell (ROW OK, ROW OPEN or ROW FAIL) and one for the library |
+| `make` | builds the views of every cell, audits each against the row template, characterises it, writes Liberty and Verilog, checks the rise and fall balance of each Liberty, places and routes the block of every row cell, runs `signoff run signoff/zora.toml` (with the transient study benches), draws the study's plots, measures the aperture window of the kit flip-flops, and ends with one verdict line a cell (ROW OK, ROW OPEN or ROW FAIL) and one for the library |
 | `make test` | the same, then the own tests (`tclsh tests/all.tcl` and `pytest tests/xcheck`); this is the test command that CI runs |
 
 `signoff` is a tool that the project needs. It is installed on the machine and judges what the project
