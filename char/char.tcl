@@ -55,31 +55,8 @@ proc char::number {value} {
 
 # Read the subcircuit ports of an extracted netlist
 proc char::read_ports {path cell} {
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "char: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    set lines [ngspice::lines $text]
-    set header ""
-    foreach line $lines {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $line -> rest]} {
-            set header $rest
-            break
-        }
-    }
-    if {$header eq ""} {
-        error "char: $path has no .subckt $cell"
-    }
-    if {![regexp -nocase "(?n)^\\s*\\.ends" $text]} {
-        error "char: $path has no .ends"
-    }
-    set ports {}
-    foreach token $header {
-        if {[string first = $token] >= 0} {
-            continue
-        }
-        lappend ports $token
+    if {[catch {ngspice::subckt_ports $path $cell} ports]} {
+        error "char: $ports"
     }
     return $ports
 }

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
 source [file join $root tcl liberty.tcl]
+source [file join $root tcl kit.tcl]
 
 namespace eval compare {
     variable root $::root
@@ -84,11 +85,10 @@ proc compare::ports {entry} {
 
 # Kit file under PDK_ROOT
 proc compare::kit_path {parts} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "compare: PDK_ROOT is not set"
+    if {[catch {kit::path $parts} path]} {
+        error "compare: $path"
     }
-    return [file join $env(PDK_ROOT) {*}$parts]
+    return $path
 }
 
 # Default views of a pair, with the kit netlist in FOLDER
@@ -107,27 +107,10 @@ proc compare::paths {name folder} {
 # Extract the kit twin and move its netlist out of build/extracted
 proc compare::extract_twin {twin folder} {
     variable root
-    set made [file join $root build extracted]
-    file mkdir [file join $folder extracted]
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff extract signoff/zora.toml $twin 2>@1} message]
-    cd $here
-
-    # Move whatever it wrote, also after a failure, so no kit netlist stays among the zr ones
-    set moved 0
-    foreach path [glob -nocomplain -directory $made $twin.*] {
-        file rename -force $path [file join $folder extracted [file tail $path]]
-        incr moved
+    if {[catch {kit::extract $root [list $twin] [file join $folder extracted] 1} message]} {
+        error "compare: $twin: $message"
     }
-    if {$failed} {
-        error "compare: $twin: signoff extract failed: $message"
-    }
-    set netlist [file join $folder extracted $twin.spice]
-    if {!$moved || ![file isfile $netlist]} {
-        error "compare: $twin: signoff extract wrote no build/extracted/$twin.spice"
-    }
-    return $netlist
+    return [file join $folder extracted $twin.spice]
 }
 
 # Check the views of one pair and read their ports and areas

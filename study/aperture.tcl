@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spec.tcl]
 source [file join $root tcl ngspice.tcl]
 source [file join $root tcl liberty.tcl]
+source [file join $root tcl kit.tcl]
 source [file join $root study plot.tcl]
 
 namespace eval aperture {
@@ -71,36 +72,17 @@ proc aperture::corner_tag {corner} {
 }
 
 proc aperture::kit_path {parts} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "aperture: PDK_ROOT is not set"
+    if {[catch {kit::path $parts} path]} {
+        error "aperture: $path"
     }
-    return [file join $env(PDK_ROOT) {*}$parts]
+    return $path
 }
 
-# Extract kit flip-flops with signoff, as many at once as there are cores, and move their netlists out of build/extracted
+# Extract kit flip-flops with signoff, as many at once as there are cores, out of build/extracted
 proc aperture::extract {cells folder} {
     variable root
-    set made [file join $root build extracted]
-    file mkdir $folder
-    set here [pwd]
-    cd $root
-    set failed [catch {exec sh -c "printf '%s\\n' [join $cells] | xargs -P [ngspice::cores] -I CELL signoff extract signoff/zora.toml CELL" 2>@1} message]
-    cd $here
-
-    # Move whatever was written, also after a failure, so no kit netlist stays among the zr ones
-    foreach cell $cells {
-        foreach path [glob -nocomplain -directory $made $cell.*] {
-            file rename -force $path [file join $folder [file tail $path]]
-        }
-    }
-    if {$failed} {
-        error "aperture: signoff extract failed: $message"
-    }
-    foreach cell $cells {
-        if {![file isfile [file join $folder $cell.spice]]} {
-            error "aperture: $cell: signoff extract wrote no netlist"
-        }
+    if {[catch {kit::extract $root $cells $folder [ngspice::cores]} message]} {
+        error "aperture: $message"
     }
 }
 

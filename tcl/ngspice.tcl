@@ -46,20 +46,27 @@ proc ngspice::lines {text} {
     return $lines
 }
 
-# Ports of a subcircuit in a netlist file
+# Ports of a subcircuit in a netlist file, without its parameters
 proc ngspice::subckt_ports {path cell} {
     if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "no netlist at $path"
+        error "cannot read $path"
     }
     set text [read $channel]
     close $channel
+    set header ""
     foreach line [lines $text] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            return [lrange $words 2 end]
+        if {[regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $line -> rest]} {
+            set header $rest
+            break
         }
     }
-    error "no .subckt $cell in $path"
+    if {$header eq ""} {
+        error "$path has no .subckt $cell"
+    }
+    if {![regexp -nocase "(?n)^\\s*\\.ends" $text]} {
+        error "$path has no .ends"
+    }
+    return [lmap token $header {expr {[string first = $token] >= 0 ? [continue] : $token}}]
 }
 
 # Accept a finite decimal number

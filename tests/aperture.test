@@ -258,11 +258,11 @@ test aperture-6.10 {a corner below 0 C names the kit's file} -body {
 # missing and garbled inputs
 test aperture-7.1 {a missing netlist fails} -body {
     aperture::ports [file join $cases nowhere.spice] stub_dfrbp
-} -returnCodes error -result "aperture: stub_dfrbp: no netlist at [file join $cases nowhere.spice]"
+} -returnCodes error -result "aperture: stub_dfrbp: cannot read [file join $cases nowhere.spice]"
 
 test aperture-7.2 {a netlist without the cell's subckt fails} -body {
     aperture::ports [file join $cases other_subckt.spice] stub_dfrbp
-} -returnCodes error -result "aperture: stub_dfrbp: no .subckt stub_dfrbp in [file join $cases other_subckt.spice]"
+} -returnCodes error -result "aperture: stub_dfrbp: [file join $cases other_subckt.spice] has no .subckt stub_dfrbp"
 
 test aperture-7.3 {a port without a rule fails} -body {
     aperture::nodes stub_sdfxtp {CLK D SCD SCE VGND VNB VPB VPWR Q}

@@ -145,7 +145,7 @@ test balance-4.3 {a missing netlist fails} -body {
     balance::plan zr_inv_4 [corners_with [file join $root lib zora_tt_025C_1v80.lib] [file join $root lib zora_ss_100C_1v60.lib]]
 } -cleanup {
     set balance::extracted [file join $root build extracted]
-} -returnCodes error -result "balance: zr_inv_4: no netlist at [file join $scratch nowhere zr_inv_4.spice]"
+} -returnCodes error -result "balance: zr_inv_4: cannot read [file join $scratch nowhere zr_inv_4.spice]"
 
 test balance-4.4 {a garbled Liberty fails} -body {
     set path [file join $scratch garbled.lib]

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "xcheck"))
 
 import raw_reader  # noqa: E402
+from raw_cases import run_raw_cases  # noqa: E402
 
 SCRIPT = ROOT / "xcheck" / "raw_reader.py"
-CASES_SCRIPT = ROOT / "tests" / "raw_cases.tcl"
 EDGES = "set_chain_edges.raw"
 PULSE = "set_chain_pulse.raw"
 FIGURES = ["reader_delay_diff_ps", "reader_mismatch_diff_pct", "reader_width_diff_ps", "reader_masked_diff"]
@@ -44,13 +44,7 @@ def say(text):
 
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
-    out = tmp_path_factory.mktemp("raw_cases")
-    started = time.monotonic()
-    result = subprocess.run(["tclsh", str(CASES_SCRIPT), str(out)], cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, result.stderr, sep="", end="")
-    assert result.returncode == 0, result.stderr
-    say(f"ran the case decks in {time.monotonic() - started:.1f} s")
-    return out
+    return run_raw_cases(tmp_path_factory, "raw_cases", ["chain"], say)
 
 
 # Copy one case's deck, log and raw files into a run folder as signoff lays them out

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "xcheck"))
 
 import raw_reader  # noqa: E402
+from raw_cases import run_raw_cases  # noqa: E402
 
 SCRIPT = ROOT / "xcheck" / "raw_reader.py"
-CASES_SCRIPT = ROOT / "tests" / "raw_study_cases.tcl"
 FIGURE = re.compile(r"^(reader_\w+) = (\S+)$")
 STRIKE_FIGURES = ["reader_width_diff_ps", "reader_masked_diff", "reader_qcrit_diff_steps", "reader_charge_diff_pct"]
 NOISE_FIGURES = ["reader_height_diff_steps", "reader_input_diff_pct"]
@@ -58,13 +58,7 @@ def say(text):
 
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
-    out = tmp_path_factory.mktemp("raw_study_cases")
-    started = time.monotonic()
-    result = subprocess.run(["tclsh", str(CASES_SCRIPT), str(out)], cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, result.stderr, sep="", end="")
-    assert result.returncode == 0, result.stderr
-    say(f"ran the case decks in {time.monotonic() - started:.1f} s")
-    return out
+    return run_raw_cases(tmp_path_factory, "raw_study_cases", ["strike", "noise"], say)
 
 
 @pytest.fixture(scope="session")
