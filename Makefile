@@ -13,7 +13,7 @@ SPACERS := $(basename $(notdir $(shell grep -l '^string LEFclass CORE SPACER' ce
 PYTHON := build/venv/bin/python
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-CHAR_SOURCES := char/char.tcl char/arcs.tcl tcl/ngspice.tcl tcl/spec.tcl signoff/zora.limits.toml
+CHAR_SOURCES := char/char.tcl char/arcs.tcl tcl/ngspice.tcl tcl/models.tcl tcl/spec.tcl signoff/zora.limits.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SITE_LEF := build/lef/zr_site.lef
@@ -69,14 +69,24 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	@rm -f $@ build/char/$*/done build/stage/$*.char
 	$(RECORD) $* extract build/log/extract_$*.log signoff extract signoff/zora.toml $*
 
-# Characterise each cell at every corner; the cells run one after another and each uses every core
-char: $(CHARACTERISED)
+# Characterise the cells whose inputs changed, every cell and corner in one pool of decks; a cell
+# without an extracted netlist is left to the record of its extraction
+char:
+	@cells=""; \
+	for cell in $(CELLS); do \
+		test -f build/extracted/$$cell.spice || continue; \
+		if test -f build/char/$$cell/done && test -z "$$(find build/extracted/$$cell.spice build/gds/$$cell.gds \
+			cells/$$cell/$$cell.char $(CHAR_SOURCES) -newer build/char/$$cell/done)"; then continue; fi; \
+		cells="$$cells $$cell"; \
+	done; \
+	if test -z "$$cells"; then echo "char: every cell is up to date"; exit 0; fi; \
+	mkdir -p build/log; \
+	tclsh char/char.tcl -record $$cells >build/log/char.log 2>&1; status=$$?; \
+	grep -E '^char: (.* pass [0-9]|.* done in|.* failed|cost|pool)' build/log/char.log; exit $$status
 
-# The view writer makes each LEF beside its GDS
+# One cell alone
 build/char/%/done: build/extracted/%.spice build/gds/%.gds cells/$$*/$$*.char $(CHAR_SOURCES)
-	@rm -f $@
-	$(RECORD) $* char build/log/char_$*.log tclsh char/char.tcl $*
-	@touch $@
+	tclsh char/char.tcl -record $*
 
 # Liberty a corner, then the Verilog models from the typical one
 lib: $(LIB_STAMP)

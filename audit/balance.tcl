@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spec.tcl]
 source [file join $root tcl ngspice.tcl]
 source [file join $root tcl liberty.tcl]
+source [file join $root tcl models.tcl]
 source [file join $root char arcs.tcl]
 
 namespace eval balance {
@@ -211,14 +212,8 @@ proc balance::deck {path cell netlist ports arc corner thresholds points} {
     variable settle_base_ns
     variable step_range_ns
     variable steps_per_edge
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "balance: PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $models]} {
-        error "balance: no model library at $models"
-    }
+    set netlist [file normalize $netlist]
+    set models [models::include $corner [list $netlist]]
     set vdd [dict get $corner vdd]
     set instance Xdut
     foreach port $ports {
@@ -228,8 +223,8 @@ proc balance::deck {path cell netlist ports arc corner thresholds points} {
     set lines [list "* balance: $cell [dict get $arc input] to [dict get $arc output],\
 ramp and capacitor, corner [dict get $corner name]" "" \
         "* models and cell" \
-        ".lib \"$models\" [dict get $corner process]" \
-        ".include \"[file normalize $netlist]\"" \
+        ".include \"$models\"" \
+        ".include \"$netlist\"" \
         ".temp [dict get $corner temp]" "" \
         "* supply, input ramp and load" \
         "Vpwr vpwr 0 $vdd" \

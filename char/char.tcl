@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spec.tcl]
 source [file join $root tcl ngspice.tcl]
+source [file join $root tcl models.tcl]
 source [file join $root char arcs.tcl]
 
 namespace eval char {
@@ -27,11 +28,16 @@ namespace eval char {
     variable slew_low 0.2
     variable slew_high 0.8
 
-    # time allowed for the output to settle, and the largest step
-    variable settle_base_ns 0.3
-    variable settle_at_max_load_ns 4.0
+    # an edge ends once the input ramp is this far done and the output is within the band
+    # of its rail, and fails if neither happens inside the cap; the largest step
+    variable ramp_done 0.9999
+    variable settle_band 0.0001
+    variable settle_base_ns 2.0
+    variable settle_at_max_load_ns 8.0
     variable edge_start_ns 0.02
     variable steps_per_edge 20.0
+    variable least_steps_per_edge 10.0
+    variable edge_share_of_ramp 0.02
     variable step_range_ns {0.0005 0.02}
     variable retry_step_share 0.8
 
@@ -39,7 +45,11 @@ namespace eval char {
     variable split_share 0.5
 
     # fewest points in one deck, so that the ngspice start stays a small share
-    variable least_points 40
+    variable least_points 30
+
+    # cells in the pool and the ones that failed
+    variable state
+    variable failed {}
 }
 
 # Stop with a message
@@ -135,18 +145,11 @@ proc char::node {port} {
 # Deck title, models, cell and supplies
 proc char::header {title corner cell ports} {
     variable root
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "char: PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $models]} {
-        error "char: no model library at $models"
-    }
+    set netlist [file join $root build extracted $cell.spice]
     set lines [list $title "" \
         "* models and cell" \
-        ".lib \"$models\" [dict get $corner process]" \
-        ".include \"[file join $root build extracted $cell.spice]\"" \
+        ".include \"[models::include $corner [list $netlist]]\"" \
+        ".include \"$netlist\"" \
         ".temp [dict get $corner temp]" "" \
         "* supply" \
         "Vpwr vpwr 0 [dict get $corner vdd]"]
@@ -166,18 +169,19 @@ proc char::timing {slew load max_load} {
     variable slew_high
     variable steps_per_edge
     variable step_range_ns
+    variable edge_share_of_ramp
     set ramp [expr {$slew / ($slew_high - $slew_low)}]
     set share [expr {double($load) / $max_load}]
     set window [expr {2.0 * $ramp + $settle_base_ns + $settle_at_max_load_ns * $share}]
     set first $edge_start_ns
-    set second [expr {$first + $window}]
-    set stop [expr {$second + $window}]
+    set stop [expr {$first + $window}]
 
-    # A light load switches fast even under a slow ramp, so the step follows the load too
+    # A light load switches fast even under a slow ramp, so the step follows the load too,
+    # but no output edge is faster than a share of the ramp that drives it
     lassign $step_range_ns shortest longest
-    set edge [expr {min($ramp, 0.005 + $share)}]
+    set edge [expr {min($ramp, max(0.005 + $share, $edge_share_of_ramp * $ramp))}]
     set step [expr {max($shortest, min($longest, $edge / $steps_per_edge))}]
-    return [dict create ramp $ramp first $first second $second stop $stop window $window step $step]
+    return [dict create ramp $ramp first $first stop $stop window $window step $step]
 }
 
 # Write the arc deck of one side state at one corner
@@ -185,6 +189,8 @@ proc char::arc_deck {path description arc side corner points {step_share 1.0}} {
     variable delay_share
     variable slew_low
     variable slew_high
+    variable settle_band
+    variable ramp_done
     set cell [dict get $description cell]
     set input [dict get $arc input]
     set output [dict get $arc output]
@@ -202,7 +208,8 @@ proc char::arc_deck {path description arc side corner points {step_share 1.0}} {
     }
     lappend lines "" "* cell and load" $instance "Cload [node $output] 0 1f" ""
 
-    # Output edges follow the input for a positive arc
+    # Each edge is a transient of its own from the operating point, and it stops once the
+    # input ramp is over and the output lies within the settle band of its rail
     set in [node $input]
     set out [node $output]
     set edges [Edges $arc]
@@ -212,35 +219,43 @@ proc char::arc_deck {path description arc side corner points {step_share 1.0}} {
         set times [timing $slew $load [dict get $description max_load_pf]]
         set ramp [dict get $times ramp]
         set first [dict get $times first]
-        set second [dict get $times second]
         set stop [dict get $times stop]
-        set width [expr {$second - $first - $ramp}]
         set step [expr {[dict get $times step] * $step_share}]
-        lappend lines "* point $id, $slew ns, $load pF" \
-            "alter cload [number [expr {$load * 1e-12}]]" \
-            "alter @vin\[pulse\] = \[ 0 $vdd [number $first]n [number $ramp]n [number $ramp]n [number $width]n 1000n \]" \
-            "tran [number [expr {$step / 5.0}]]n [number [expr {$stop + 0.01 * ($stop - $second)}]]n 0 [number $step]n"
+        lappend lines "* point $id, $slew ns, $load pF" "alter cload [number [expr {$load * 1e-12}]]"
         set result "RESULT point=$id"
-        foreach edge {1 2} direction {rise fall} outgoing $edges from [list $first $second] to [list $second $stop] {
-            set tail [expr {$to - 0.1 * ($to - $from)}]
+        foreach edge {1 2} direction {rise fall} outgoing $edges from {0 1} {
+            set to [expr {1 - $from}]
+            if {$direction eq "rise"} {
+                set ramp_stop "v($in) > [number [expr {$ramp_done * $vdd}]]"
+            } else {
+                set ramp_stop "v($in) < [number [expr {(1.0 - $ramp_done) * $vdd}]]"
+            }
             if {$outgoing eq "rise"} {
                 set slew_trigger "trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
+                set settled "v($out) > [number [expr {(1.0 - $settle_band) * $vdd}]]"
             } else {
                 set slew_trigger "trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
+                set settled "v($out) < [number [expr {$settle_band * $vdd}]]"
             }
             lappend lines \
+                "alter @vin\[pulse\] = \[ [expr {$from * $vdd}] [expr {$to * $vdd}] [number $first]n [number $ramp]n [number $ramp]n 1000n 2000n \]" \
+                "delete all" \
+                "stop when $ramp_stop when $settled" \
+                "tran [number [expr {$step / 5.0}]]n [number $stop]n 0 [number $step]n" \
+                "let last$edge = time\[length(time) - 1\]" \
+                "let left$edge = abs(v($out)\[length(time) - 1\] - [expr {$outgoing eq "rise" ? $vdd : 0}])" \
+                "let rest$edge = i(vpwr)\[0\]" \
                 "meas tran delay$edge trig v($in) val=$half $direction=1 targ v($out) val=$half $outgoing=1" \
                 "meas tran slew$edge $slew_trigger" \
-                "meas tran supply$edge integ i(vpwr) from=[number $from]n to=[number $to]n" \
-                "meas tran input$edge integ i(vin) from=[number $from]n to=[number $to]n" \
-                "meas tran leak$edge avg i(vpwr) from=[number $tail]n to=[number $to]n" \
-                "meas tran end$edge find v($out) at=[number $to]n"
-            append result " delay$edge=\$&delay$edge slew$edge=\$&slew$edge supply$edge=\$&supply$edge\
-input$edge=\$&input$edge leak$edge=\$&leak$edge end$edge=\$&end$edge"
+                "meas tran supply$edge integ i(vpwr) from=[number $first]n to=\$&last$edge" \
+                "meas tran input$edge integ i(vin) from=[number $first]n to=\$&last$edge" \
+                "set edge$edge = \"delay$edge=\$&delay$edge slew$edge=\$&slew$edge supply$edge=\$&supply$edge\
+input$edge=\$&input$edge rest$edge=\$&rest$edge left$edge=\$&left$edge last$edge=\$&last$edge\""
+            append result " \$edge$edge"
         }
         lappend lines "echo \"$result\""
     }
-    lappend lines ".endc" ".end"
+    lappend lines "rusage time" ".endc" ".end"
     Write $path $lines
 }
 
@@ -278,7 +293,7 @@ proc char::leakage_deck {path description corner} {
         lappend lines "echo \"$result\""
         incr index
     }
-    lappend lines ".endc" ".end"
+    lappend lines "rusage time" ".endc" ".end"
     Write $path $lines
 }
 
@@ -309,8 +324,9 @@ proc char::key {slew load} {
     return [list [number $slew] [number $load]]
 }
 
-# Probe points of AXES: the grid, each interval's midpoint along either axis, and the square centres
-proc char::probes {axes} {
+# Probe points of AXES: the grid, each open interval's midpoint along either axis, and the centres of
+# squares open on both axes; every interval is open unless OPEN lists the open ones as value pairs
+proc char::probes {axes {open {}}} {
     lassign $axes slews loads
     set grid {}
     set along_slew {}
@@ -320,10 +336,16 @@ proc char::probes {axes} {
     set columns [llength $loads]
     for {set row 0} {$row < $rows} {incr row} {
         set slew [lindex $slews $row]
-        set next [expr {$row + 1 < $rows ? [arcs::midpoint $slew [lindex $slews [expr {$row + 1}]]] : ""}]
+        set next ""
+        if {$row + 1 < $rows && [Open $open slew $slews $row]} {
+            set next [arcs::midpoint $slew [lindex $slews [expr {$row + 1}]]]
+        }
         for {set column 0} {$column < $columns} {incr column} {
             set load [lindex $loads $column]
-            set after [expr {$column + 1 < $columns ? [arcs::midpoint $load [lindex $loads [expr {$column + 1}]]] : ""}]
+            set after ""
+            if {$column + 1 < $columns && [Open $open load $loads $column]} {
+                set after [arcs::midpoint $load [lindex $loads [expr {$column + 1}]]]
+            }
             lappend grid [key $slew $load]
             if {$after ne ""} {
                 lappend along_load [list $row $column [key $slew $after]]
@@ -339,9 +361,18 @@ proc char::probes {axes} {
     return [dict create grid $grid slew $along_slew load $along_load centre $centres]
 }
 
+# Tell whether the interval from INDEX along AXIS is open
+proc char::Open {open kind axis index} {
+    if {![dict size $open]} {
+        return 1
+    }
+    set pair [list [lindex $axis $index] [lindex $axis [expr {$index + 1}]]]
+    return [expr {$pair in [dict get $open $kind]}]
+}
+
 # List the probe points of AXES that DONE lacks
-proc char::wanted {axes done} {
-    set probes [probes $axes]
+proc char::wanted {axes done {open {}}} {
+    set probes [probes $axes $open]
     set points {}
     foreach key [dict get $probes grid] {
         if {![dict exists $done $key] && $key ni $points} {
@@ -378,26 +409,36 @@ proc char::arc_result {job record failures} {
         error "$deck: unexpected point $id"
     }
     lassign [dict get $job points $id] slew load
-    set window [dict get [timing $slew $load [dict get $job max_load]] window]
+    set times [timing $slew $load [dict get $job max_load]]
+    set first [dict get $times first]
+    set step [dict get $times step]
     set where "at $slew ns, $load pF"
-    set result [dict create slew $slew load $load]
-    foreach edge {1 2} outgoing [dict get $job edges] incoming {rise fall} {
+    set result [dict create slew $slew load $load simulated 0.0]
+    foreach edge {1 2} other {2 1} outgoing [dict get $job edges] incoming {rise fall} {
         set level [expr {$outgoing eq "rise" ? $vdd : 0.0}]
-        if {abs([dict get $record end$edge] - $level) > 0.01 * $vdd} {
-            error "$deck: output at [dict get $record end$edge] V, not settled to $level V $where"
+        set left [dict get $record left$edge]
+        if {$left < 0 || $left > $char::settle_band * $vdd} {
+            error "$deck: output $left V from its rail $level V at the end, outside the settle band $where"
         }
+        set end [expr {$outgoing eq "rise" ? $vdd - $left : $left}]
         set transition [dict get $record slew$edge]
         if {$transition <= 0} {
             error "$deck: slew$edge is not positive $where"
         }
+        if {$transition * 1e9 < $char::least_steps_per_edge * $step} {
+            error "$deck: slew$edge spans fewer than $char::least_steps_per_edge steps of [number $step] ns $where"
+        }
 
-        # Energy from the supply, less leakage and the load's charge
+        # Energy from the supply, less the leakage of the final state and the load's charge.
+        # The final state of one edge is the start of the other, whose operating point gives its leakage.
+        set duration [expr {[dict get $record last$edge] - $first * 1e-9}]
         set supplied [expr {-[dict get $record supply$edge] * $vdd}]
-        set leaked [expr {-[dict get $record leak$edge] * $vdd * $window * 1e-9}]
+        set leaked [expr {-[dict get $record rest$other] * $vdd * $duration}]
         set energy [expr {$supplied - $leaked}]
         if {$outgoing eq "rise"} {
-            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            set energy [expr {$energy - $load * 1e-12 * $end * $vdd}]
         }
+        dict set result simulated [expr {[dict get $result simulated] + [dict get $record last$edge] * 1e9}]
 
         # Input charge over the swing
         set charge [expr {-[dict get $record input$edge]}]
@@ -429,32 +470,27 @@ proc char::leakage_result {job record failures} {
 
 
 # Write the decks of one pass and list their jobs
-proc char::jobs {description folder pass points count} {
+proc char::jobs {description folder pass points} {
     variable least_points
     set cell [dict get $description cell]
     set jobs {}
 
-    # Share the cores among the arcs
-    set decks 0
-    foreach arc [dict get $description arcs] {
-        incr decks [llength [dict get $arc sides]]
-    }
-    set decks [expr {max(1, $decks * [llength [spec::corners]])}]
-    set chunks [expr {max(1, min($count / $decks, ([llength $points] + $least_points - 1) / $least_points))}]
+    # Deal the points into decks that start cheaply and keep every core busy to the end of a pass
+    set chunks [expr {max(1, ([llength $points] + $least_points - 1) / $least_points)}]
     foreach corner [spec::corners] {
         set name [dict get $corner name]
         set vdd [dict get $corner vdd]
 
         # Leakage on the first pass
         if {$pass == 1} {
-            set deck ${cell}_${name}_leakage.spice
+            set deck $cell/${cell}_${name}_leakage.spice
             leakage_deck [file join $folder $deck] $description $corner
             set states [arcs::states [dict get $description inputs]]
             set keys {state power}
             foreach output [dict keys [dict get $description outputs]] {
                 lappend keys level_[string tolower $output]
             }
-            lappend jobs [dict create deck $deck check char::leakage_result count [llength $states] \
+            lappend jobs [dict create deck $deck check char::leakage_result count [llength $states] group $cell \
                 states $states vdd $vdd outputs [dict get $description outputs] corner $name kind leakage keys $keys]
         }
         if {![llength $points]} {
@@ -464,7 +500,7 @@ proc char::jobs {description folder pass points count} {
         # Decks of each arc and side state, the points in chunks
         set keys {point}
         foreach edge {1 2} {
-            lappend keys delay$edge slew$edge supply$edge input$edge leak$edge end$edge
+            lappend keys delay$edge slew$edge supply$edge input$edge rest$edge left$edge last$edge
         }
         set index 0
         foreach arc [dict get $description arcs] {
@@ -480,10 +516,10 @@ proc char::jobs {description folder pass points count} {
                     if {![llength $numbered]} {
                         continue
                     }
-                    set deck ${cell}_${name}_[dict get $arc input]_[dict get $arc output]_${index}_${pass}_$chunk.spice
+                    set deck $cell/${cell}_${name}_[dict get $arc input]_[dict get $arc output]_${index}_${pass}_$chunk.spice
                     arc_deck [file join $folder $deck] $description $arc $side $corner $numbered
                     lappend jobs [dict create deck $deck check char::arc_result count [llength $numbered] \
-                        vdd $vdd points $table edges [Edges $arc] corner $name kind arc arc $arc side $side \
+                        group $cell vdd $vdd points $table edges [Edges $arc] corner $name kind arc arc $arc side $side \
                         max_load [dict get $description max_load_pf] side_index $index keys $keys]
                 }
                 incr index
@@ -493,9 +529,9 @@ proc char::jobs {description folder pass points count} {
     return $jobs
 }
 
-# Run aborted points again at a shorter largest step, which gets ngspice past the
-# source corner where it gave up; a point that aborts twice stops the run
-proc char::again {description folder jobs results count} {
+# Decks that run aborted points again at a shorter largest step, which gets ngspice past the
+# source corner where it gave up
+proc char::again_jobs {description folder jobs results} {
     variable retry_step_share
     set again {}
     foreach job $jobs {
@@ -508,7 +544,7 @@ proc char::again {description folder jobs results count} {
         foreach record [dict get $results $deck] {
             if {[dict exists $record aborted]} {
                 set id [dict get $record point]
-                puts "char: $deck point $id aborted, run again at [expr {$retry_step_share}] of its step"
+                puts "char: $deck point $id aborted, run again at $retry_step_share of its step"
                 lappend numbered [list $id {*}[dict get $job points $id]]
                 dict set table $id [dict get $job points $id]
             }
@@ -521,12 +557,12 @@ proc char::again {description folder jobs results count} {
             [spec::corner [dict get $job corner]] $numbered $retry_step_share
         lappend again [dict merge $job [dict create deck $name count [llength $numbered] points $table first $deck]]
     }
-    if {![llength $again]} {
-        return $results
-    }
+    return $again
+}
 
-    # Put each new record in place of the aborted one, found by its slew and load
-    set rerun [ngspice::run $folder $again $count]
+# Put each record run again in place of the aborted one, found by its slew and load; a point
+# that aborts twice stops the cell
+proc char::merge_again {results again rerun} {
     foreach job $again {
         set replaced {}
         foreach record [dict get $rerun [dict get $job deck]] {
@@ -548,9 +584,9 @@ proc char::again {description folder jobs results count} {
 }
 
 # Worst miss of interpolation between points, and the intervals past LIMIT
-proc char::misses {axes records limit} {
+proc char::misses {axes records limit {open {}}} {
     lassign $axes slews loads
-    set probes [probes $axes]
+    set probes [probes $axes $open]
     set worst 0.0
     set place ""
     set split_slews {}
@@ -617,6 +653,21 @@ proc char::refine {axes rows columns} {
             [arcs::midpoint [lindex $loads $column] [lindex $loads [expr {$column + 1}]]]]
     }
     return [list $slews $loads]
+}
+
+# Halves of the split intervals, which alone are probed in the next pass
+proc char::opened {axes rows columns} {
+    lassign $axes slews loads
+    set open [dict create slew {} load {}]
+    foreach kind {slew load} axis [list $slews $loads] indices [list $rows $columns] {
+        foreach index $indices {
+            set low [lindex $axis $index]
+            set high [lindex $axis [expr {$index + 1}]]
+            set middle [arcs::midpoint $low $high]
+            dict lappend open $kind [list $low $middle] [list $middle $high]
+        }
+    }
+    return $open
 }
 
 # Pick the slowest side state of each arc into tables
@@ -705,80 +756,166 @@ proc char::Rows {values columns} {
     return $rows
 }
 
-# Characterise one cell at every corner
-proc char::cell {cell count} {
+# Start one cell: describe it, empty its folder and list its first decks
+proc char::Begin {cell} {
     variable root
-    variable passes
-    variable slews
-    variable specify_slew
-    variable specify_load_pf
-    variable split_share
+    variable state
     set description [describe $cell]
     set folder [file join $root build char $cell]
     file delete -force $folder
-    ngspice::prepare $folder
-    set started [clock milliseconds]
-    puts "char: $cell, [llength [dict get $description arcs]] arcs, $count decks at once"
-
-    # Refine the grid where interpolation misses by more than half the bar
-    set records {}
-    set leakage {}
+    file mkdir $folder
     set axes {}
-    set centre {0.0 ""}
     if {[llength [dict get $description arcs]]} {
         set axes [axes $description]
     }
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set done {}
-        dict for {name set} $records {
-            set done [dict merge $done $set]
-        }
-        set points [expr {[llength $axes] ? [wanted $axes $done] : {}}]
-        if {$pass > 1 && ![llength $points]} {
-            break
-        }
-        set jobs [jobs $description $folder $pass $points $count]
-        if {[llength $axes]} {
-            puts "char: $cell pass $pass, [llength [lindex $axes 0]] slews by [llength [lindex $axes 1]] loads,\
-                [llength $points] new points in [llength $jobs] decks"
-        }
-        set results [again $description $folder $jobs [ngspice::run $folder $jobs $count] $count]
-        foreach job $jobs {
-            set list [dict get $results [dict get $job deck]]
-            if {[dict get $job kind] eq "leakage"} {
-                dict set leakage [dict get $job corner] $list
-                continue
-            }
-            set arc [dict get $job arc]
-            set name [list [dict get $job corner] [dict get $arc input] [dict get $arc output] [dict get $job side_index]]
-            foreach record $list {
-                dict set records $name [key [dict get $record slew] [dict get $record load]] $record
-            }
-        }
-        if {![llength $axes]} {
-            break
-        }
-        set centre [misses $axes $records $split_share]
-        lassign $centre worst place rows columns
-        puts [format "char: %s pass %d, worst miss between points at %.2f of the arc bar (%s), %d slew and %d load intervals to split" \
-            $cell $pass $worst $place [llength $rows] [llength $columns]]
-        if {(![llength $rows] && ![llength $columns]) || $pass == $passes} {
-            break
-        }
-        set axes [refine $axes $rows $columns]
+    set state($cell) [dict create description $description axes $axes open {} records {} leakage {} \
+        pass 1 centre {0.0 ""} jobs {} again {} pending 0 phase pass started [clock milliseconds] \
+        points {} decks {} finished 0]
+    return [Pass $cell]
+}
+
+# Write the decks of the cell's current pass
+proc char::Pass {cell} {
+    variable root
+    variable state
+    set current $state($cell)
+    set axes [dict get $current axes]
+    set done {}
+    dict for {name set} [dict get $current records] {
+        set done [dict merge $done $set]
     }
-    if {[lindex $centre 0] > 1.0} {
-        error "char: $cell misses the arc bar between points after $passes passes: [lindex $centre 1]"
+    set points [expr {[llength $axes] ? [wanted $axes $done [dict get $current open]] : {}}]
+    set pass [dict get $current pass]
+    set jobs [jobs [dict get $current description] [file join $root build char] $pass $points]
+    if {[llength $axes]} {
+        puts "char: $cell pass $pass, [llength [lindex $axes 0]] slews by [llength [lindex $axes 1]] loads,\
+            [llength $points] new points in [llength $jobs] decks"
+    }
+    dict set state($cell) phase pass
+    return [Watch $cell $jobs]
+}
+
+# Count the decks of a step and call back as each closes
+proc char::Watch {cell jobs} {
+    variable state
+    set watched {}
+    foreach job $jobs {
+        dict set job then [list char::Closed $cell]
+        lappend watched $job
+        dict lappend state($cell) decks $job
+    }
+    dict set state($cell) jobs $jobs
+    dict set state($cell) pending [llength $jobs]
+    return $watched
+}
+
+# One deck of the cell closed; after the last one of a step take the next step.
+# Any error here fails the cell alone, because an error in a then script would stop the pool.
+proc char::Closed {cell} {
+    variable state
+    variable failed
+    if {[dict exists $failed $cell] || [ngspice::group_failed $cell]} {
+        return
+    }
+    dict incr state($cell) pending -1
+    if {[dict get $state($cell) pending] > 0} {
+        return
+    }
+    if {[catch {Step $cell} message]} {
+        dict set failed $cell $message
+        return
+    }
+    foreach job $message {
+        ngspice::add $job
+    }
+}
+
+# Take the results of a finished step and return the decks of the next one
+proc char::Step {cell} {
+    variable root
+    variable state
+    variable passes
+    variable split_share
+    set current $state($cell)
+    set jobs [dict get $current jobs]
+    set results {}
+    foreach job $jobs {
+        dict set results [dict get $job deck] [dict get $ngspice::results [dict get $job deck]]
     }
 
-    # Write one result a corner
+    # Run aborted points again before judging the pass
+    if {[dict get $current phase] eq "pass"} {
+        set again [again_jobs [dict get $current description] [file join $root build char] $jobs $results]
+        dict set state($cell) passed $results
+        dict set state($cell) pass_jobs $jobs
+        if {[llength $again]} {
+            dict set state($cell) phase again
+            return [Watch $cell $again]
+        }
+    } else {
+        set results [merge_again [dict get $current passed] $jobs $results]
+        dict set state($cell) passed $results
+    }
+    set results [dict get $state($cell) passed]
+
+    # Keep the records of the pass
+    foreach job [dict get $state($cell) pass_jobs] {
+        set list [dict get $results [dict get $job deck]]
+        if {[dict get $job kind] eq "leakage"} {
+            dict set state($cell) leakage [dict get $job corner] $list
+            continue
+        }
+        set arc [dict get $job arc]
+        set name [list [dict get $job corner] [dict get $arc input] [dict get $arc output] [dict get $job side_index]]
+        foreach record $list {
+            dict set state($cell) records $name [key [dict get $record slew] [dict get $record load]] $record
+        }
+    }
+    set axes [dict get $state($cell) axes]
+    if {![llength $axes]} {
+        Finish $cell
+        return {}
+    }
+
+    # Refine the grid where interpolation misses by more than half the bar
+    set pass [dict get $state($cell) pass]
+    set centre [misses $axes [dict get $state($cell) records] $split_share [dict get $state($cell) open]]
+    lassign $centre worst place rows columns
+    dict set state($cell) centre $centre
+    puts [format "char: %s pass %d, worst miss between points at %.2f of the arc bar (%s), %d slew and %d load intervals to split" \
+        $cell $pass $worst $place [llength $rows] [llength $columns]]
+    if {(![llength $rows] && ![llength $columns]) || $pass == $passes} {
+        if {$worst > 1.0} {
+            error "char: $cell misses the arc bar between points after $pass passes: $place"
+        }
+        Finish $cell
+        return {}
+    }
+    dict set state($cell) open [opened $axes $rows $columns]
+    dict set state($cell) axes [refine $axes $rows $columns]
+    dict set state($cell) pass [expr {$pass + 1}]
+    return [Pass $cell]
+}
+
+# Write one result a corner
+proc char::Finish {cell} {
+    variable root
+    variable state
+    variable slews
+    variable specify_slew
+    variable specify_load_pf
+    set current $state($cell)
+    set description [dict get $current description]
+    set axes [dict get $current axes]
+    set records [dict get $current records]
+    set folder [file join $root build char $cell]
     foreach corner [spec::corners] {
         set name [dict get $corner name]
         set result [dict create cell $cell corner $name vdd [dict get $corner vdd] temp [dict get $corner temp] \
             area [dict get $description area] ports [dict get $description ports] \
             inputs [dict get $description inputs] outputs [dict get $description outputs] \
-            leakage [dict get $leakage $name] slews {} loads {} arcs {} capacitance {} \
-            specify [list [lindex $slews $specify_slew] $specify_load_pf] centre [lrange $centre 0 1]]
+            leakage [dict get $current leakage $name] slews {} loads {} arcs {} capacitance {} \
+            specify [list [lindex $slews $specify_slew] $specify_load_pf] centre [lrange [dict get $current centre] 0 1]]
         if {[dict exists $description max_load_pf]} {
             dict set result max_load_pf [dict get $description max_load_pf]
         }
@@ -793,7 +930,133 @@ proc char::cell {cell count} {
         puts $channel $result
         close $channel
     }
-    puts [format "char: %s done in %.0f s" $cell [expr {([clock milliseconds] - $started) / 1000.0}]]
+    dict set state($cell) finished 1
+    puts [format "char: %s done in %.0f s" $cell [expr {([clock milliseconds] - [dict get $current started]) / 1000.0}]]
+}
+
+# Analysis seconds that a deck's log reports
+proc char::analysis {path} {
+    if {[catch {open $path r} channel]} {
+        error "char: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+    if {![llength $times]} {
+        error "char: $path reports no analysis time"
+    }
+    return [lindex $times end]
+}
+
+# Cost of each cell and corner: points, decks, analysis and simulated time
+proc char::cost {cells} {
+    variable root
+    variable state
+    set usage [ngspice::usage]
+    set lines {}
+    foreach cell $cells {
+        if {![info exists state($cell)] || ![dict get $state($cell) finished]} {
+            continue
+        }
+        foreach corner [spec::corners] {
+            set name [dict get $corner name]
+            set points 0
+            set decks 0
+            set seconds 0.0
+            set analysis 0.0
+            foreach job [dict get $state($cell) decks] {
+                if {[dict get $job corner] ne $name} {
+                    continue
+                }
+                set deck [dict get $job deck]
+                incr decks
+                set seconds [expr {$seconds + [dict get $usage decks $deck]}]
+                set analysis [expr {$analysis + [analysis [file join $root build char [file rootname $deck].log]]}]
+                if {[dict get $job kind] eq "arc"} {
+                    incr points [dict get $job count]
+                }
+            }
+            set simulated 0.0
+            set count 0
+            dict for {key set} [dict get $state($cell) records] {
+                if {[lindex $key 0] ne $name} {
+                    continue
+                }
+                dict for {point record} $set {
+                    set simulated [expr {$simulated + [dict get $record simulated]}]
+                    incr count
+                }
+            }
+            set transient [expr {$points ? 1000.0 * $analysis / (2 * $points) : 0.0}]
+            set mean [expr {$count ? $simulated / $count : 0.0}]
+            lappend lines [format "char: cost %s %s: %d points in %d decks, %.1f s in decks, %.1f s of analysis, %.1f ms a transient, %.3f ns simulated a point" \
+                $cell $name $points $decks $seconds $analysis $transient $mean]
+        }
+    }
+    lappend lines [format "char: pool %.1f s on %d cores, %d decks, %.1f core-seconds busy, %.1f idle" \
+        [dict get $usage wall] [dict get $usage limit] [dict get $usage starts] [dict get $usage busy] [dict get $usage idle]]
+    return $lines
+}
+
+# Characterise the cells in one pool; each cell that fails is reported alone
+proc char::run {cells count} {
+    variable root
+    variable state
+    variable failed
+    array unset state
+    set failed {}
+    set pool [ngspice::prepare [file join $root build char]]
+
+    # Start the costly cells first, so the pool ends with every core busy
+    set sizes {}
+    foreach cell $cells {
+        set path [file join $root build extracted $cell.spice]
+        lappend sizes [list $cell [expr {[file exists $path] ? [file size $path] : 0}]]
+    }
+    set jobs {}
+    foreach pair [lsort -integer -decreasing -index 1 $sizes] {
+        set cell [lindex $pair 0]
+        if {[catch {Begin $cell} message]} {
+            dict set failed $cell $message
+            continue
+        }
+        lappend jobs {*}$message
+    }
+    puts "char: [llength $cells] cells, [llength $jobs] first decks, $count decks at once"
+    if {[llength $jobs] && [catch {ngspice::run $pool $jobs $count} message]} {
+        foreach cell $cells {
+            if {![dict exists $failed $cell]} {
+                dict set failed $cell $message
+            }
+        }
+    }
+    dict for {cell message} [ngspice::failed] {
+        if {![dict exists $failed $cell]} {
+            dict set failed $cell $message
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $failed $cell] && !([info exists state($cell)] && [dict get $state($cell) finished])} {
+            dict set failed $cell "char: $cell did not finish"
+        }
+    }
+    return $failed
+}
+
+# Write the stage record and done stamp of each cell
+proc char::record {cells failed} {
+    variable root
+    file mkdir [file join $root build stage]
+    foreach cell $cells {
+        set channel [open [file join $root build stage $cell.char] w]
+        if {[dict exists $failed $cell]} {
+            puts $channel "fail\n[dict get $failed $cell]"
+        } else {
+            puts $channel ok
+            close [open [file join $root build char $cell done] w]
+        }
+        close $channel
+    }
 }
 
 # Stop here when a test sources the procs
@@ -803,28 +1066,41 @@ if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [inf
 
 set count ""
 set cells {}
+set record 0
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     if {$word eq "-jobs"} {
         incr index
         set count [lindex $argv $index]
+    } elseif {$word eq "-record"} {
+        set record 1
     } elseif {[string match -* $word]} {
-        char::fail "usage: tclsh char/char.tcl ?-jobs N? CELL ..."
+        char::fail "usage: tclsh char/char.tcl ?-jobs N? ?-record? CELL ..."
     } else {
         lappend cells $word
     }
 }
 if {![llength $cells]} {
-    char::fail "usage: tclsh char/char.tcl ?-jobs N? CELL ..."
+    char::fail "usage: tclsh char/char.tcl ?-jobs N? ?-record? CELL ..."
 }
 if {[catch {
     spec::load
     if {$count eq ""} {
         set count [ngspice::cores]
     }
-    foreach cell $cells {
-        char::cell $cell $count
+    set failed [char::run $cells $count]
+    set lines [char::cost $cells]
+    set channel [open [file join $root build char cost.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+    if {$record} {
+        char::record $cells $failed
     }
 } message]} {
     char::fail $message
 }
+dict for {cell message} $failed {
+    puts stderr "char: $cell failed: $message"
+}
+exit [expr {[dict size $failed] ? 1 : 0}]

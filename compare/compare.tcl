@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
 source [file join $root tcl liberty.tcl]
 source [file join $root tcl kit.tcl]
+source [file join $root tcl models.tcl]
 
 namespace eval compare {
     variable root $::root
@@ -199,18 +200,16 @@ proc compare::deck {folder description corner} {
     set corner_name [dict get $corner name]
     set vdd [dict get $corner vdd]
     set input [dict get $entry input]
-    set models [kit_path {sky130A libs.tech combined sky130.lib.spice}]
-    if {![file isfile $models]} {
-        error "compare: no model library at $models"
-    }
+    set netlists [lmap side {zr kit} {dict get $description $side netlist}]
+    set models [models::include $corner $netlists]
 
     # Models, both cells and the supplies
     set deck ${name}_$corner_name.spice
     set lines [list "* $name beside [dict get $description kit cell], corner $corner_name" "" \
         "* models and cells" \
-        ".lib \"$models\" [dict get $corner process]"]
-    foreach side {zr kit} {
-        lappend lines ".include \"[dict get $description $side netlist]\""
+        ".include \"$models\""]
+    foreach netlist $netlists {
+        lappend lines ".include \"$netlist\""
     }
     lappend lines ".temp [dict get $corner temp]" "" "* supplies, one a cell"
     foreach side {zr kit} {

@@ -316,3 +316,67 @@ before the balance check, the transient study and the aperture window were built
      - Setup(fall) is compared with the kit's, and setup(fall) must be above setup(rise).
      - covered: ``aperture::kit_check`` (25% on setup(fall)); ``tests/aperture.test`` fails the measured
        ``dfxtp_1`` with its setup edges swapped
+
+Cost review
+-----------
+
+After the study and the aperture report landed, two-core CI took 3169 s with the six central cells. A fifth
+review recomputed the stage budgets in core-seconds from the logs of a clean-clone CI run on 8 cores and one
+under ``taskset -c 0,1``, and ran ``make -n`` on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The plan halved characterisation, the study, the aperture and the driver test on paper. On 2 cores the
+       characteriser's decks already kept both cores 94 to 98% busy (2006 of 2072 core-seconds), so pooling,
+       checking split intervals and a cheaper driver copy removed about 320 core-seconds at best, and the
+       strike benches (1157 of the spec check's 1712 core-seconds) were untouched.
+     - blocker
+     - Savings are counted in core-seconds on 2 cores: a generated model include (an ngspice start falls from
+       about 7 s to 0.2 s), edges that stop once the output has settled, a largest step that follows a slow
+       ramp, one pool of every cell's decks, a cheaper noise bench and stamped report studies.
+     - covered for characterisation: the char stage of the six cells took 275 s on 2 cores
+       (``taskset -c 0,1``) against 1036 s, 547 busy core-seconds against 2006 (``doc/characterisation.md``,
+       ``doc/ci.md``); ``tests/models.test``, ``tests/char.test`` char-1.6 to 1.11c and 7.x,
+       ``tests/ngspice.test`` ngspice-3.6 to 4.6. The noise bench and the report studies are still open
+       (D5)
+   * - D2
+     - The ``zr_dff_1`` row took 560 runs for two corners, where C4 counted 566 a corner. The swept noise
+       curve of C3 at about 8 starts a width costs 720 runs a corner, so the flip-flop came to about 17
+       minutes on 2 cores, not 12.
+     - major
+     - The worst start is found once a width at full height and the height is bisected there, checked at the
+       neighbouring starts. The flip-flop's reports are stamped like the aperture report, so CI runs them in
+       full only when their inputs change.
+     - open: ``zr_dff_1`` is not built; the rule stands in ``brief:cell:zr_dff`` in ``signoff/pending``
+   * - D3
+     - The follow-on cells were scaled from the six-cell average, but three of them have arcs (the three
+       central cells with arcs took 1018 s on 2 cores). A block routed before they exist cannot serve
+       ``routed`` once they are in the cell list, so the brief's order needs one more block run (about 100 s
+       on 2 cores).
+     - major
+     - Their stage is scaled from the cells with arcs and counts one more block run.
+     - open: the four cells are not drawn; the rule stands in their ``brief:cell`` rows in
+       ``signoff/pending``
+   * - D4
+     - The ff corner came after the variants had used the budget. A third corner adds about half of every
+       stage that runs at each corner.
+     - major
+     - A ff corner and the variants come only as far as the measured 2-core figure allows.
+     - open: neither is built; the rule stands in ``brief:cell:zr_dff`` and ``brief:ci:two_cores``
+   * - D5
+     - Reuse of the aperture searches keyed on the kit netlists, the models and the tool missed the
+       specification's corners and settings, the deck text and stale extracted netlists. The tool also types
+       the 10% push-out instead of reading ``aperture_pushout_pct``.
+     - major
+     - The stamp hashes every written deck with the netlists and models that it includes and the ngspice
+       version. A stamp that differs fails CI and names the command that regenerates the report and its
+       stamp. The push-out is read from the specification.
+     - open: the stamped report is the next repair; the rule stands in ``brief:study:aperture_stamp``

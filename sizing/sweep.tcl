@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spec.tcl]
 source [file join $root tcl ngspice.tcl]
+source [file join $root tcl models.tcl]
 
 # Fix the finger pattern along the channel, um
 set first_drain 0.69
@@ -339,7 +340,10 @@ proc write_deck {name corner cell order widths probe} {
 # Write one deck from the chain template, with one nested loop a
 # {variable parameter values} entry of LOOPS
 proc write_chain {name corner cell order loops measures result} {
-    global root run_dir models delay_ps edge_ps step_ps stage_allowance_ps pulse_ps stages cell_name
+    global root run_dir delay_ps edge_ps step_ps stage_allowance_ps pulse_ps stages cell_name
+    if {[catch {models::include $corner [list [file join $run_dir [file tail $cell]]]} models]} {
+        fail $models
+    }
     set vdd [dict get $corner vdd]
     set stop [expr {$delay_ps + 2 * $edge_ps + $pulse_ps + ($stages + 1) * $stage_allowance_ps}]
     set channel [open [file join $root sizing chain.spice.in] r]
@@ -359,7 +363,7 @@ proc write_chain {name corner cell order loops measures result} {
 
     # Shorten the flat top by one edge so that the pulse is pulse_ps wide at 50 %
     set deck [string map [list \
-        @NAME@ $cell_name @CORNER@ [dict get $corner name] @MODELS@ $models @PROCESS@ [dict get $corner process] \
+        @NAME@ $cell_name @CORNER@ [dict get $corner name] @MODELS@ $models \
         @CELL@ [file tail $cell] @PARAMETERS@ [join $parameters] @TEMP@ [dict get $corner temp] @VDD@ $vdd \
         @DELAY@ ${delay_ps}p @EDGE@ ${edge_ps}p @FLAT@ [expr {$pulse_ps - $edge_ps}]p \
         @BENCH@ [bench_lines $order] @LOOPS@ [join $heads \n] @STEP@ ${step_ps}p @STOP@ ${stop}p \
@@ -621,7 +625,7 @@ proc absolute {path} {
 
 # Check the job count and pulse, read the spec and find the kit models
 proc setup {options} {
-    global jobs pulse_ps pulse_note edge_ps models env
+    global jobs pulse_ps pulse_note edge_ps
     set jobs [dict get $options -jobs]
     if {$jobs eq "" && [catch {ngspice::cores} jobs]} {
         fail $jobs
@@ -648,12 +652,8 @@ proc setup {options} {
     }
 
     # Find the kit models
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $models]} {
-        fail "no model library at $models"
+    if {[catch {models::library} message]} {
+        fail $message
     }
 }
 

@@ -10,6 +10,11 @@ namespace eval ngspice {
     variable finished 0
     variable limit 1
     variable folder ""
+    variable broken {}
+    variable began 0
+    variable starts 0
+    variable spent {}
+    variable usage {}
 }
 
 # Count the cores
@@ -137,7 +142,31 @@ proc ngspice::add {job} {
     if {![dict exists $job deck]} {
         error "ngspice: a job has no deck"
     }
+
+    # Refuse a job of a failed group without an error, so that a then script
+    # that adds work need not ask first
+    if {[dict exists $job group] && [group_failed [dict get $job group]]} {
+        return
+    }
     lappend queue $job
+}
+
+# Groups that failed in the last run, each with its first message
+proc ngspice::failed {} {
+    variable broken
+    return $broken
+}
+
+# Tell whether a group failed in the last run
+proc ngspice::group_failed {group} {
+    variable broken
+    return [dict exists $broken $group]
+}
+
+# Times of the last run
+proc ngspice::usage {} {
+    variable usage
+    return $usage
 }
 
 # Run the queued jobs and any they add, LIMIT at a time, in FOLDER
@@ -151,6 +180,13 @@ proc ngspice::run {path jobs {count ""}} {
     variable finished
     variable limit
     variable folder
+    variable broken
+    variable began
+    variable starts
+    variable spent
+    variable usage
+    set broken {}
+    set usage {}
     if {$count eq ""} {
         set count [cores]
     }
@@ -169,6 +205,9 @@ proc ngspice::run {path jobs {count ""}} {
     set results {}
     set problem ""
     set finished 0
+    set starts 0
+    set spent {}
+    set began [clock milliseconds]
     foreach job $jobs {
         add $job
     }
@@ -177,10 +216,68 @@ proc ngspice::run {path jobs {count ""}} {
     if {!$finished} {
         vwait ngspice::finished
     }
+    Measure
     if {$problem ne ""} {
         error $problem
     }
     return $results
+}
+
+# Sum the deck times of the run
+proc ngspice::Measure {} {
+    variable began
+    variable limit
+    variable starts
+    variable spent
+    variable usage
+    set wall [expr {[clock milliseconds] - $began}]
+    set busy 0
+    set decks {}
+    dict for {deck milliseconds} $spent {
+        incr busy $milliseconds
+        dict set decks $deck [expr {$milliseconds / 1000.0}]
+    }
+    set usage [dict create wall [expr {$wall / 1000.0}] limit $limit starts $starts \
+        busy [expr {$busy / 1000.0}] idle [expr {($limit * $wall - $busy) / 1000.0}] decks $decks]
+}
+
+# Tell whether a job belongs to a group
+proc ngspice::in_group {job group} {
+    return [expr {[dict exists $job group] && [dict get $job group] eq $group}]
+}
+
+# Stop the run, or only the group of a job that has one
+proc ngspice::Fail {job message} {
+    variable running
+    variable queue
+    variable results
+    variable broken
+    if {![dict exists $job group]} {
+        Stop $message
+        return
+    }
+    set group [dict get $job group]
+    if {![dict exists $broken $group]} {
+        dict set broken $group "ngspice: $message"
+        puts "  group $group dropped: $message"
+    }
+    dict unset results [dict get $job deck]
+
+    # Kill the group's running decks
+    dict for {channel other} $running {
+        if {[in_group $other $group]} {
+            Kill $channel
+        }
+    }
+
+    # Drop its queued jobs
+    set kept {}
+    foreach queued $queue {
+        if {![in_group $queued $group]} {
+            lappend kept $queued
+        }
+    }
+    set queue $kept
 }
 
 # Stop every running deck and keep the first problem
@@ -192,15 +289,42 @@ proc ngspice::Stop {message} {
     if {$problem eq ""} {
         set problem "ngspice: $message"
     }
-    dict for {channel job} $running {
-        catch {exec kill {*}[pid $channel]}
-        catch {close [dict get $job log]}
-        catch {fconfigure $channel -blocking 1}
-        catch {close $channel}
+    foreach channel [dict keys $running] {
+        Kill $channel
     }
-    set running {}
     set queue {}
     set finished 1
+}
+
+# Kill one running deck and drop its results
+proc ngspice::Kill {channel} {
+    variable running
+    variable results
+    set deck [dict get $running $channel deck]
+    catch {exec kill {*}[pid $channel]}
+    catch {Close $channel}
+    dict unset results $deck
+}
+
+# Close a deck and its log, waiting for ngspice, and add its time
+proc ngspice::Close {channel} {
+    variable running
+    variable failures
+    variable aborts
+    variable spent
+    set job [dict get $running $channel]
+
+    # Forget the channel's state now, because Tcl gives its name to the next channel it opens
+    dict unset running $channel
+    dict unset failures $channel
+    dict unset aborts $channel
+    catch {close [dict get $job log]}
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message]
+    dict incr spent [dict get $job deck] [expr {[clock milliseconds] - [dict get $job began]}]
+    if {$failed} {
+        error $message
+    }
 }
 
 # Start queued decks up to the limit
@@ -208,47 +332,58 @@ proc ngspice::Start {} {
     variable queue
     variable running
     variable limit
-    variable folder
     variable finished
     variable problem
     while {$problem eq "" && [dict size $running] < $limit && [llength $queue]} {
         set job [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        set deck [dict get $job deck]
-        set path [file join $folder $deck]
-        if {![file isfile $path]} {
-            Stop "$deck: no such deck"
-            return
+        if {[catch {Launch $job} message]} {
+            Fail $job $message
         }
-        if {[catch {open [file join $folder [file rootname $deck].log] w} log]} {
-            Stop "$deck: cannot write its log: $log"
-            return
-        }
-        dict set job log $log
-        puts "  starting $deck"
-        set here [pwd]
-        cd $folder
-        set failed [catch {open "|ngspice -b [list $deck] 2>@1" r} channel]
-        cd $here
-        if {$failed} {
-            close $log
-            Stop "$deck: cannot start ngspice: $channel"
-            return
-        }
-        fconfigure $channel -blocking 0 -buffering line
-        dict set running $channel $job
-        fileevent $channel readable [list ngspice::Collect $channel]
     }
     if {$problem eq "" && ![dict size $running] && ![llength $queue]} {
         set finished 1
     }
 }
 
+# Start one deck with its log
+proc ngspice::Launch {job} {
+    variable running
+    variable folder
+    variable starts
+    set deck [dict get $job deck]
+    if {![file isfile [file join $folder $deck]]} {
+        error "$deck: no such deck"
+    }
+    if {[catch {open [file join $folder [file rootname $deck].log] w} log]} {
+        error "$deck: cannot write its log: $log"
+    }
+    puts "  starting $deck"
+    set began [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open "|ngspice -b [list $deck] 2>@1" r} channel]
+    cd $here
+    if {$failed} {
+        close $log
+        error "$deck: cannot start ngspice: $channel"
+    }
+    incr starts
+    dict set job log $log
+    dict set job began $began
+    fconfigure $channel -blocking 0 -buffering line
+    dict set running $channel $job
+    fileevent $channel readable [list ngspice::Collect $channel]
+}
+
 # Read what one deck prints
 proc ngspice::Collect {channel} {
+    variable running
+    set job [dict get $running $channel]
     if {[catch {Read $channel} message]} {
-        Stop $message
+        Fail $job $message
     }
+    Start
 }
 
 proc ngspice::Read {channel} {
@@ -256,7 +391,6 @@ proc ngspice::Read {channel} {
     variable failures
     variable aborts
     variable results
-    variable problem
     set job [dict get $running $channel]
     set deck [dict get $job deck]
     while {[gets $channel line] >= 0} {
@@ -294,14 +428,12 @@ proc ngspice::Read {channel} {
     if {[dict exists $aborts $channel]} {
         error "$deck: [dict get $aborts $channel]"
     }
-    close [dict get $job log]
-    fconfigure $channel -blocking 1
-    dict unset running $channel
-    if {[catch {close $channel} message]} {
+    set late [expr {[dict exists $failures $channel] ? [dict get $failures $channel] : {}}]
+    if {[catch {Close $channel} message]} {
         error "$deck: ngspice failed: $message"
     }
-    if {[dict exists $failures $channel] && [llength [dict get $failures $channel]]} {
-        error "$deck: measure [lindex [dict get $failures $channel] 0] failed after the last result"
+    if {[llength $late]} {
+        error "$deck: measure [lindex $late 0] failed after the last result"
     }
     set got [expr {[dict exists $results $deck] ? [llength [dict get $results $deck]] : 0}]
     if {[dict exists $job count] && $got != [dict get $job count]} {
@@ -311,5 +443,4 @@ proc ngspice::Read {channel} {
     if {[dict exists $job then]} {
         uplevel #0 [dict get $job then]
     }
-    Start
 }

@@ -27,15 +27,6 @@ proc logged_line {} {
     return [lsearch -inline -glob [case_lines arc_point_0.out] RESULT*]
 }
 
-# Integration window of point 0 in the real log, s
-proc logged_window {} {
-    set line [lsearch -inline -glob [case_lines arc_point_0.out] supply1*]
-    if {![regexp {from=\s*(\S+)\s+to=\s*(\S+)} $line -> from to]} {
-        error "no window in the supply1 line"
-    }
-    return [expr {$to - $from}]
-}
-
 # Write a record as ngspice echoes it
 proc result_line {record} {
     set line RESULT
@@ -61,7 +52,7 @@ proc changed_line {changes {dropped {}}} {
 proc arc_job {} {
     set keys {point}
     foreach edge {1 2} {
-        lappend keys delay$edge slew$edge supply$edge input$edge leak$edge end$edge
+        lappend keys delay$edge slew$edge supply$edge input$edge rest$edge left$edge last$edge
     }
     return [dict create deck zr_inv_4_tt_A_Y_0_1_0.spice check char::arc_result count 1 vdd 1.8 \
         points {0 {0.01 0.0005}} edges {fall rise} corner tt kind arc max_load 0.5 side_index 0 keys $keys]
@@ -87,16 +78,17 @@ proc worked_result {} {
     }
     set vdd 1.8
     set load 0.0005e-12
-    set window [logged_window]
+    set first 0.02e-9
 
-    # Edge 1 is the input rise and the output fall, edge 2 the reverse
+    # Edge 1 is the input rise and the output fall, edge 2 the reverse; each edge's final state
+    # leaks as the other edge's starting point
     return [list \
         {fall delay} [expr {$delay1 * 1e9}] \
         {fall slew} [expr {$slew1 * 1e9}] \
-        {fall energy} [expr {(-$supply1 * $vdd + $leak1 * $vdd * $window) * 1e12}] \
+        {fall energy} [expr {(-$supply1 * $vdd + $rest2 * $vdd * ($last1 - $first)) * 1e12}] \
         {rise delay} [expr {$delay2 * 1e9}] \
         {rise slew} [expr {$slew2 * 1e9}] \
-        {rise energy} [expr {(-$supply2 * $vdd + $leak2 * $vdd * $window - $load * $vdd * $vdd) * 1e12}] \
+        {rise energy} [expr {(-$supply2 * $vdd + $rest1 * $vdd * ($last2 - $first) - $load * ($vdd - $left2) * $vdd) * 1e12}] \
         rise_capacitance [expr {abs($input1) / $vdd * 1e12}] \
         fall_capacitance [expr {abs($input2) / $vdd * 1e12}]]
 }
@@ -137,16 +129,16 @@ set grid {{0.01 0.09} {0.001 0.009}}
 
 # result reader
 test char-1.1 {a garbled token fails naming the deck} -body {
-    read_arc [string map {leak2= {leak2 }} [logged_line]]
-} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: garbled token 'leak2' in the result line}
+    read_arc [string map {rest2= {rest2 }} [logged_line]]
+} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: garbled token 'rest2' in the result line}
 
 test char-1.2 {a failed measure fails naming the measure} -body {
     read_arc [changed_line {slew2 {}}] {slew2}
 } -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: measure slew2 failed}
 
 test char-1.3 {a missing key fails naming the key} -body {
-    read_arc [changed_line {} {leak2}]
-} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: no leak2 in the result line}
+    read_arc [changed_line {} {rest2}]
+} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: no rest2 in the result line}
 
 test char-1.4 {a point the deck does not hold fails} -body {
     read_arc [changed_line {point 3}]
@@ -157,18 +149,28 @@ test char-1.5 {the logged point converts to ns, pF and pJ} -body {
     list [dict get $result slew] [dict get $result load] [mismatches $result [worked_result]]
 } -result {0.01 0.0005 {}}
 
-test char-1.6 {a falling output 2% off the ground rail fails} -body {
-    read_arc [changed_line {end1 0.036}]
-} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: output at 0.036 V, not settled to 0.0 V at 0.01 ns, 0.0005 pF}
+test char-1.6 {a falling output just past the settle band fails} -body {
+    read_arc [changed_line {left1 0.000181}]
+} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: output 0.000181 V from its rail 0.0 V at the end, outside the settle band at 0.01 ns, 0.0005 pF}
 
-test char-1.7 {a rising output 2% off the supply rail fails} -body {
-    read_arc [changed_line {end2 1.764}]
-} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: output at 1.764 V, not settled to 1.8 V at 0.01 ns, 0.0005 pF}
+test char-1.7 {a rising output just past the settle band fails} -body {
+    read_arc [changed_line {left2 0.000181}]
+} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: output 0.000181 V from its rail 1.8 V at the end, outside the settle band at 0.01 ns, 0.0005 pF}
 
-test char-1.8 {outputs 0.5% off either rail pass} -body {
-    set result [read_arc [changed_line {end1 0.009 end2 1.791}]]
+test char-1.8 {outputs just inside the settle band of either rail pass} -body {
+    set result [read_arc [changed_line {left1 0.00018 left2 0.00018}]]
     dict get $result rise delay
 } -result 0.0110664
+
+test char-1.8a {a negative distance from the rail fails} -body {
+    read_arc [changed_line {left1 -0.0001}]
+} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: output -0.0001 V from its rail 0.0 V at the end, outside the settle band at 0.01 ns, 0.0005 pF}
+
+test char-1.8b {a rising output's energy loses only the charge its load took} -body {
+    set full [dict get [read_arc [changed_line {left2 0}]] rise energy]
+    set short [dict get [read_arc [changed_line {left2 0.00018}]] rise energy]
+    format %.4g [expr {($short - $full) / (0.0005 * 0.00018 * 1.8)}]
+} -result 1
 
 test char-1.9 {a negative input charge on the input rise fails} -body {
     read_arc [changed_line {input1 2.42902E-14}]
@@ -181,6 +183,19 @@ test char-1.10 {a positive input charge on the input fall fails} -body {
 test char-1.11 {a zero slew fails} -body {
     read_arc [changed_line {slew2 0}]
 } -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: slew2 is not positive at 0.01 ns, 0.0005 pF}
+
+test char-1.11a {an output edge over just ten largest steps passes} -body {
+    format %.4g [dict get [read_arc [changed_line {slew1 5.01E-12}]] fall slew]
+} -result 0.00501
+
+test char-1.11b {an output edge over just under ten largest steps fails} -body {
+    read_arc [changed_line {slew1 4.99E-12}]
+} -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0.spice: slew1 spans fewer than 10.0 steps of 0.0005 ns at 0.01 ns, 0.0005 pF}
+
+test char-1.11c {a slow ramp sets a longer largest step than a light load alone} -body {
+    list [char::number [dict get [char::timing 1.5 0.0005 0.5] step]] \
+        [char::number [dict get [char::timing 0.282311 0.0005 0.5] step]]
+} -result {0.0025 0.0005}
 
 test char-1.12 {the logged leakage converts to nW} -body {
     set job [leakage_job]
@@ -373,13 +388,15 @@ test char-5.11 {a flat list splits into rows} -body {
 test char-5.12 {the times of point 0 match the real deck} -body {
     set times [char::timing 0.01 0.0005 0.5]
     set deck [join [case_lines arc_point_0.spice] \n]
-    regexp {alter @vin\[pulse\] = \[ 0 1.8 (\S+)n (\S+)n} $deck -> first ramp
-    regexp {integ i\(vpwr\) from=\S+n to=(\S+)n\n.*integ i\(vpwr\) from=\S+n to=(\S+)n} $deck -> second stop
-    regexp {tran \S+ \S+ 0 (\S+)n} $deck -> step
-    set computed [lmap key {first ramp second stop step} {char::number [dict get $times $key]}]
-    list [expr {$computed eq [list $first $ramp $second $stop $step]}] \
-        [expr {abs([dict get $times window] * 1e-9 - [logged_window]) < 1e-15}]
-} -result {1 1}
+    regexp {alter @vin\[pulse\] = \[ 0.0 1.8 (\S+)n (\S+)n} $deck -> first ramp
+    regexp {tran \S+ (\S+)n 0 (\S+)n} $deck -> stop step
+    set computed [lmap key {first ramp stop step} {char::number [dict get $times $key]}]
+    expr {$computed eq [list $first $ramp $stop $step]}
+} -result 1
+
+test char-5.12a {each edge stops once the ramp is done and the output is in the settle band} -body {
+    lsearch -all -inline -glob [case_lines arc_point_0.spice] {stop when *}
+} -result {{stop when v(a) > 1.79982 when v(y) < 0.00018} {stop when v(a) < 0.00018 when v(y) > 1.79982}}
 
 # Write an arc deck of two points at a share of the step, and list its tran lines
 proc tran_lines {name share} {
@@ -399,27 +416,18 @@ test char-5.13 {a deck run again takes 0.8 of every step and the same stop time}
             [format %.4g [expr {[string trimright $largest_again n] / [string trimright $largest n]}]] \
             [expr {$stop eq $stop_again}]
     }
-} -result {{0.8 0.8 1} {0.8 0.8 1}}
+} -result {{0.8 0.8 1} {0.8 0.8 1} {0.8 0.8 1} {0.8 0.8 1}}
 
 test char-5.14 {an aborted point comes back to be run again} -body {
     read_arc [logged_line] {{aborted: doAnalyses: TRAN:  Timestep too small; time = 5.3e-09} delay2}
 } -result {point 0 aborted {doAnalyses: TRAN:  Timestep too small; time = 5.3e-09}}
 
-# Run char::again with the runner replaced by canned records
+# Put canned records run again in place of the aborted one
 proc run_again {rerun} {
-    rename ngspice::run ngspice::saved_run
-    proc ngspice::run {folder jobs count} [list return $rerun]
-    set description [dict create cell zr_inv_4 ports {A VGND VNB VPB VPWR Y} max_load_pf 0.5]
-    set job [dict merge [arc_job] [dict create arc [dict create input A output Y sense negative_unate] side {} \
-        points {0 {0.01 0.0005} 1 {0.01 0.0015}} count 2]]
-    set results [dict create [dict get $job deck] {{point 0 aborted {Timestep too small}} {slew 0.01 load 0.0015}}]
-    set folder $::scratch
-    try {
-        return [char::again $description $folder [list $job] $results 1]
-    } finally {
-        rename ngspice::run {}
-        rename ngspice::saved_run ngspice::run
-    }
+    set job [dict merge [arc_job] [dict create deck zr_inv_4_tt_A_Y_0_1_0_again.spice first zr_inv_4_tt_A_Y_0_1_0.spice \
+        points {0 {0.01 0.0005}} count 1]]
+    set results [dict create zr_inv_4_tt_A_Y_0_1_0.spice {{point 0 aborted {Timestep too small}} {slew 0.01 load 0.0015}}]
+    char::merge_again $results [list $job] $rerun
 }
 
 test char-5.15 {the record of a point run again takes the aborted one's place} -body {
@@ -429,6 +437,113 @@ test char-5.15 {the record of a point run again takes the aborted one's place} -
 test char-5.16 {a point that aborts twice stops the run} -body {
     run_again {zr_inv_4_tt_A_Y_0_1_0_again.spice {{point 0 aborted {Timestep too small}}}}
 } -returnCodes error -result {zr_inv_4_tt_A_Y_0_1_0_again.spice: point 0 aborted again: Timestep too small}
+
+test char-5.17 {an aborted point gets a deck of its own at 0.8 of the step} -body {
+    set job [dict merge [arc_job] [dict create deck zq/first.spice arc [dict create input A output Y sense negative_unate] \
+        side {} points {0 {0.01 0.0005} 1 {0.01 0.0015}} count 2]]
+    set description [dict create cell zr_inv_4 ports {A VGND VNB VPB VPWR Y} max_load_pf 0.5]
+    file mkdir [file join $::scratch zq]
+    set again [char::again_jobs $description $::scratch [list $job] \
+        [dict create zq/first.spice {{point 0 aborted {Timestep too small}} {slew 0.01 load 0.0015}}]]
+    list [llength $again] [dict get [lindex $again 0] deck] [dict get [lindex $again 0] points] \
+        [dict get [lindex $again 0] first] [file exists [file join $::scratch zq first_again.spice]]
+} -result {1 zq/first_again.spice {0 {0.01 0.0005}} zq/first.spice 1}
+
+# split intervals only
+test char-5.18 {the halves of a split slew interval are probed again} -body {
+    set open [char::opened $grid {0} {}]
+    set axes [char::refine $grid {0} {}]
+    list $open [lsort [char::wanted $axes {} $open]]
+} -result {{slew {{0.01 0.03} {0.03 0.09}} load {}} {{0.01 0.001} {0.01 0.009} {0.0173205 0.001} {0.0173205 0.009} {0.03 0.001} {0.03 0.009} {0.0519615 0.001} {0.0519615 0.009} {0.09 0.001} {0.09 0.009}}}
+
+test char-5.19 {an interval that was not split is not probed again} -body {
+    set axes {{0.01 0.03 0.09} {0.001 0.003 0.009}}
+    set open [dict create slew {{0.01 0.03}} load {}]
+    set wanted [char::wanted $axes {} $open]
+    list [expr {{0.0173205 0.001} in $wanted}] [expr {{0.0519615 0.001} in $wanted}] \
+        [expr {{0.01 0.00173205} in $wanted}] [expr {{0.0173205 0.00173205} in $wanted}]
+} -result {1 0 0 0}
+
+test char-5.20 {a miss outside the open intervals is not judged} -body {
+    set open [dict create slew {} load {{0.001 0.009}}]
+    lassign [char::misses $grid [linear_records {{0.03 0.001} 0.01}] 0.5 $open] worst place slews loads
+    list [format %.2f $worst] $slews $loads
+} -result {0.00 {} {}}
+
+test char-5.21 {the same miss is judged while every interval is open} -body {
+    lassign [char::misses $grid [linear_records {{0.03 0.001} 0.01}] 0.5] worst place slews loads
+    list [expr {$worst > 0.5}] $slews $loads
+} -result {1 0 {}}
+
+# one pool for every cell
+proc pool_root {name cells} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    foreach cell $cells {
+        file mkdir [file join $folder cells $cell] [file join $folder build extracted] [file join $folder build lef]
+        file copy [char_case pool/$cell.char] [file join $folder cells $cell]
+        file copy [char_case pool/$cell.spice] [file join $folder build extracted]
+        file copy [char_case pool/$cell.lef] [file join $folder build lef]
+    }
+    return $folder
+}
+
+# Run the pool in a scratch project and write its records
+proc pool_run {folder cells} {
+    set saved $char::root
+    set char::root $folder
+    try {
+        set failed [char::run $cells 2]
+        char::record $cells $failed
+        return $failed
+    } finally {
+        set char::root $saved
+    }
+}
+
+# Verdict of each cell: failed keys, result, done stamp and stage record
+proc pool_outcome {folder failed} {
+    set outcome [list [dict keys $failed]]
+    foreach cell {zq_good zq_bad} {
+        lappend outcome [file exists [file join $folder build char $cell tt.result]] \
+            [file exists [file join $folder build char $cell done]] \
+            [lindex [split [viewFile $cell.char [file join $folder build stage]] \n] 0]
+    }
+    return $outcome
+}
+
+test char-7.1 {a failing deck of one cell leaves the other cell to finish, bad cell first} -body {
+    set folder [pool_root pool_bad_first {zq_good zq_bad}]
+    set failed [pool_run $folder {zq_bad zq_good}]
+    list [pool_outcome $folder $failed] [string match {ngspice: zq_bad/zq_bad_*_leakage.spice: Error*} \
+        [dict get $failed zq_bad]]
+} -result {{zq_bad 1 1 ok 0 0 fail} 1}
+
+test char-7.2 {a failing deck of one cell leaves the other cell to finish, bad cell last} -body {
+    set folder [pool_root pool_bad_last {zq_good zq_bad}]
+    set failed [pool_run $folder {zq_good zq_bad}]
+    pool_outcome $folder $failed
+} -result {zq_bad 1 1 ok 0 0 fail}
+
+test char-7.3 {a cell without a netlist fails alone before any deck runs} -body {
+    set folder [pool_root pool_missing {zq_good zq_bad}]
+    file delete [file join $folder build extracted zq_bad.spice]
+    set failed [pool_run $folder {zq_bad zq_good}]
+    list [pool_outcome $folder $failed] [string match {*cannot read*zq_bad.spice*} [dict get $failed zq_bad]]
+} -result {{zq_bad 1 1 ok 0 0 fail} 1}
+
+test char-7.4 {the cost of a clean pool counts every deck} -body {
+    set folder [pool_root pool_cost {zq_good}]
+    set saved $char::root
+    set char::root $folder
+    try {
+        char::run {zq_good} 2
+        set lines [char::cost {zq_good}]
+    } finally {
+        set char::root $saved
+    }
+    list [lindex $lines 0] [regexp {^char: pool \S+ s on 2 cores, 2 decks, } [lindex $lines end]]
+} -match glob -result {{char: cost zq_good tt: 0 points in 1 decks, * s in decks, * s of analysis, 0.0 ms a transient, 0.000 ns simulated a point} 1}
 
 # ports and area
 test char-6.1 {the extracted netlist gives its ports in order} -body {

@@ -204,6 +204,15 @@ test compare-2.4 {a transient line for the tie pair fails} -body {
     feed $job {{RESULT pass=1 zr_load=5e-14}}
 } -returnCodes error -result {zr_tiehilo_1_tt.spice: a transient result for a cell with no input}
 
+test compare-2.5 {the inverter deck loads the models of both cells' devices} -body {
+    set job [case_job zr_inv_4 sky130_fd_sc_hd__inv_4]
+    set lines [split [viewFile [dict get $job deck] $scratch] \n]
+    set includes [lsearch -all -inline -glob $lines .include*]
+    regexp {^\.include "(.*)"$} [lindex $includes 0] -> models
+    list [lrange $includes 1 end] [lindex [split [viewFile $models] \n] 1]
+} -result [list [list ".include \"[compare_case zr_inv_4.spice]\"" ".include \"[compare_case sky130_fd_sc_hd__inv_4.spice]\""] \
+    {* Devices: sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt}]
+
 # ratio and table
 test compare-3.1 {ratios of unequal figures in both orders, and n/a} -body {
     list [compare::ratio 2 1] [compare::ratio 1 2] [compare::ratio -10.69 -4.38] [compare::ratio 1 0] \
@@ -372,7 +381,7 @@ test compare-7.21 {the real tt log lies inside every bound of the committed zr L
         [dict get [logged_figures] zr] [dict get $compare::bounds zr] $compare::slew_ns $compare::fixed_load_pf]
     compare::verdict $rows
     labelled $rows
-} -result {{rise delay 0.00 1} {fall delay 0.00 1} {rise/fall delay 0.00 1} {rise slew -0.21 1} {fall slew -0.16 1} {rise/fall slew 0.00 1} {rise energy 0.38 1} {fall energy -0.64 1} {rise/fall energy 0.25 1} {A capacitance 0.10 1} {mean leakage -1.00 1}}
+} -result {{rise delay 0.00 1} {fall delay 0.00 1} {rise/fall delay 0.00 1} {rise slew -0.21 1} {fall slew -0.16 1} {rise/fall slew 0.00 1} {rise energy 0.39 1} {fall energy -0.64 1} {rise/fall energy 0.25 1} {A capacitance 0.10 1} {mean leakage -1.00 1}}
 
 test compare-7.22 {the table of the cross-check names each figure with its unit and bound} -body {
     set rows [list [compare::check_row zr_buf_8 energy fall 79.2 79.05 5.0] [compare::check_row zr_buf_8 slew rise/fall 1.084 1.086 4.0] \

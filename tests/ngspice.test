@@ -29,10 +29,17 @@ proc divider {name {echo {RESULT r=$r vout=$&vout}} {after {}} {folder ""}} {
 }
 
 # Write an RC step with one meas tran per level
-proc crossing {name levels} {
+proc crossing {name levels {folder ""}} {
     deck $name {"V1 in 0 PULSE(0 1 1n 1n 1n 5n 20n)" "R1 in out 1k" "C1 out 0 1p"} [list \
         "foreach level $levels" "  tran 0.1n 10n" "  meas tran cross when v(out)=\$level rise=1" \
-        "  echo \"RESULT level=\$level cross=\$&cross\"" end]
+        "  echo \"RESULT level=\$level cross=\$&cross\"" end] \
+        $folder
+}
+
+# Write a transient of 200k points, about a second of ngspice
+proc transient {name {folder ""}} {
+    deck $name {"V1 in 0 PULSE(0 1 1n 1n 1n 5n 20n)" "R1 in out 1k" "C1 out 0 1p"} [list \
+        "tran 1p 200n" "meas tran top max v(out)" {echo "RESULT top=$&top"}] $folder
 }
 
 # Write five dividers and their jobs
@@ -194,5 +201,126 @@ test ngspice-3.5 {a log that cannot be written fails with the deck name} -body {
     file mkdir [file join $folder blocked.log]
     ngspice::run $folder {{deck blocked.spice}} 1
 } -returnCodes error -match glob -result {ngspice: blocked.spice: *}
+
+# Note the jobs of a run that finish in order
+proc finishing {job} {
+    dict set job then [list lappend ::order [file rootname [dict get $job deck]]]
+    return $job
+}
+
+# Check the usage of the last run: starts, decks, busy against the deck times, idle against the wall
+proc usage_checks {} {
+    set usage [ngspice::usage]
+    puts "  wall [dict get $usage wall] s, busy [dict get $usage busy] s, idle [dict get $usage idle] s"
+    set sum 0.0
+    dict for {deck seconds} [dict get $usage decks] {
+        set sum [expr {$sum + $seconds}]
+    }
+    set busy [dict get $usage busy]
+    set idle [dict get $usage idle]
+    list [dict get $usage starts] [dict size [dict get $usage decks]] \
+        [expr {$busy > 0 && abs($busy - $sum) <= 0.03 * $busy}] \
+        [expr {$idle >= 0 && abs($idle - ([dict get $usage limit] * [dict get $usage wall] - $busy)) < 0.002}]
+}
+
+# Tell whether a deck's log holds a result line
+proc logged {name folder} {
+    return [regexp -line {^RESULT} [viewFile $name.log $folder]]
+}
+
+test ngspice-3.6 {with a long deck first the short decks finish before it} -body {
+    set folder [ngspice::prepare [file join $scratch long_first]]
+    set jobs [list [finishing [dict create deck [transient slow $folder] count 1]]]
+    foreach name {short_one short_two short_three} {
+        lappend jobs [finishing [dict create deck [divider $name {RESULT r=$r vout=$&vout} {} $folder] count 3]]
+    }
+    set order {}
+    set results [ngspice::run $folder $jobs 2]
+    list [lsort [dict keys $results]] $order [usage_checks]
+} -result {{short_one.spice short_three.spice short_two.spice slow.spice} {short_one short_two short_three slow} {4 4 1 1}}
+
+test ngspice-3.7 {with a long deck last every deck finishes} -body {
+    set folder [ngspice::prepare [file join $scratch long_last]]
+    set jobs {}
+    foreach name {short_one short_two short_three} {
+        lappend jobs [finishing [dict create deck [divider $name {RESULT r=$r vout=$&vout} {} $folder] count 3]]
+    }
+    lappend jobs [finishing [dict create deck [transient slow $folder] count 1]]
+    set order {}
+    set results [ngspice::run $folder $jobs 2]
+    list [clean_decks $results] [lindex $order end] [usage_checks]
+} -result {{short_one.spice short_three.spice short_two.spice} slow {4 4 1 1}}
+
+# groups
+test ngspice-4.1 {a failing deck stops its group while the other group's decks finish} -body {
+    set folder [ngspice::prepare [file join $scratch groups]]
+    divider stray {RESULT r=$r vout=$&vout} {} $folder
+    set jobs [list \
+        [finishing [dict create deck [transient steady $folder] count 1 group good]] \
+        [finishing [dict create deck [divider mangled {RESULT r=$r vout $&vout} {} $folder] group bad]] \
+        [dict create deck [divider helper {RESULT r=$r vout=$&vout} {} $folder] count 3 group good \
+            then {ngspice::add {deck stray.spice count 3 group bad}}] \
+        [dict create deck [divider spare {RESULT r=$r vout=$&vout} {} $folder] count 3 group bad]]
+    set order {}
+    set results [ngspice::run $folder $jobs 2]
+    list [lsort [dict keys $results]] $order [ngspice::failed] \
+        [ngspice::group_failed bad] [ngspice::group_failed good] \
+        [file exists [file join $folder spare.log]] [file exists [file join $folder stray.log]] \
+        [dict get [ngspice::usage] starts]
+} -result {{helper.spice steady.spice} steady {bad {ngspice: mangled.spice: garbled token 'vout' in the result line}} 1 0 0 0 3}
+
+test ngspice-4.2 {a failing deck kills the running decks of its group} -body {
+    set folder [ngspice::prepare [file join $scratch kill]]
+    set jobs [list \
+        [finishing [dict create deck [transient doomed $folder] count 1 group bad]] \
+        [dict create deck [divider mangled {RESULT r=$r vout $&vout} {} $folder] group bad] \
+        [finishing [dict create deck [divider fine {RESULT r=$r vout=$&vout} {} $folder] count 3 group good]]]
+    set order {}
+    set results [ngspice::run $folder $jobs 3]
+    list [dict keys $results] $order [logged doomed $folder] [dict keys [ngspice::failed]] \
+        [lsort [dict keys [dict get [ngspice::usage] decks]]]
+} -result {fine.spice fine 0 bad {doomed.spice fine.spice mangled.spice}}
+
+test ngspice-4.3 {a missing deck and a short count fail only their groups, and the short deck's then does not run} -body {
+    set folder [ngspice::prepare [file join $scratch missing]]
+    set jobs [list \
+        [dict create deck absent.spice group lost] \
+        [finishing [dict create deck [divider counted {RESULT r=$r vout=$&vout} {} $folder] count 4 group short]] \
+        [finishing [dict create deck [divider fine {RESULT r=$r vout=$&vout} {} $folder] count 3 group good]]]
+    set order {}
+    set results [ngspice::run $folder $jobs 1]
+    list [clean_decks $results] $order [ngspice::failed] [dict get [ngspice::usage] starts]
+} -result {fine.spice fine {lost {ngspice: absent.spice: no such deck} short {ngspice: counted.spice: 3 of 4 results reported}} 2}
+
+test ngspice-4.4 {a failing deck without a group stops the run and the group decks beside it} -body {
+    set folder [ngspice::prepare [file join $scratch ungrouped]]
+    set jobs [list \
+        [finishing [dict create deck [transient beside $folder] count 1 group good]] \
+        [dict create deck [divider mangled {RESULT r=$r vout $&vout} {} $folder]]]
+    set order {}
+    set code [catch {ngspice::run $folder $jobs 2} message]
+    list $code $message $order [logged beside $folder] [ngspice::failed] [dict get [ngspice::usage] starts]
+} -result {1 {ngspice: mangled.spice: garbled token 'vout' in the result line} {} 0 {} 2}
+
+test ngspice-4.5 {a clean run has no failed groups, after a run that had one} -body {
+    set folder [ngspice::prepare [file join $scratch reset]]
+    set jobs [list \
+        [dict create deck [divider mangled {RESULT r=$r vout $&vout} {} $folder] group bad] \
+        [dict create deck [divider fine {RESULT r=$r vout=$&vout} {} $folder] count 3 group good]]
+    ngspice::run $folder $jobs 1
+    set before [ngspice::group_failed bad]
+    set results [ngspice::run $folder [lrange $jobs 1 end] 1]
+    list $before [clean_decks $results] [ngspice::failed] [ngspice::group_failed bad]
+} -result {1 fine.spice {} 0}
+
+test ngspice-4.6 {a non-zero exit and a failed measure fail only their groups} -body {
+    set folder [ngspice::prepare [file join $scratch exits]]
+    set jobs [list \
+        [dict create deck [divider quit {RESULT r=$r vout=$&vout} {"quit 3"} $folder] count 3 group exits] \
+        [dict create deck [crossing never {0.5 5} $folder] count 2 group measures] \
+        [dict create deck [divider fine {RESULT r=$r vout=$&vout} {} $folder] count 3 group good]]
+    set results [ngspice::run $folder $jobs 2]
+    list [dict keys $results] [lsort -stride 2 [ngspice::failed]]
+} -result {fine.spice {exits {ngspice: quit.spice: ngspice failed: child process exited abnormally} measures {ngspice: never.spice: measure cross failed}}}
 
 cleanupTests

@@ -283,6 +283,7 @@ test sizing-5.7 {a missing file fails} -body {
 test sizing-6.1 {the default deck keeps the 200 ps pulse} -setup {
     set ::run_dir [file join $scratch decks]
     ngspice::prepare $::run_dir
+    file copy -force [case zr_inv_4] [file join $::run_dir zr_inv_4.spice]
 } -body {
     write_deck default [spec::corner tt] zr_inv_4.spice $ports 1.835 probe
     set text [viewFile default.spice $::run_dir]
@@ -297,6 +298,13 @@ test sizing-6.2 {a 1000 ps pulse widens the flat top and the run} -body {
     set text [viewFile long.spice $::run_dir]
     list [regexp -inline {PULSE\([^)]*\)} $text] [regexp -inline {tran \S+ \S+} $text]
 } -result {{{PULSE(0 1.8 100p 20p 20p 980p 100n)}} {{tran 1p 2140p}}}
+
+test sizing-6.3 {the deck loads the generated models of its cell's devices} -body {
+    set text [viewFile default.spice $::run_dir]
+    regexp -line {^\.include "(.*)"$} $text -> include
+    list [lrange [split $text \n] 3 4] [lindex [split [viewFile $include] \n] 1]
+} -result [list [list ".include \"[file join $root build models tt_[format %08x [zlib crc32 {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}]].spice]\"" \
+    {.include "zr_inv_4.spice"}] {* Devices: sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}]
 
 test sizing-6.3 {a pulse shorter than one edge is refused} -body {
     set status [catch {exec tclsh [file join $root sizing sweep.tcl] -pulse 10 2>@1} output]

@@ -1,0 +1,6 @@
+VERSION 5.7 ;
+MACRO zq_bad
+  CLASS CORE ;
+  SIZE 0.46 BY 5.44 ;
+END zq_bad
+END LIBRARY

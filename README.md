@@ -142,8 +142,10 @@ The committed LEFs in `lef/` must equal the rebuilt ones, which `signoff`'s rebu
 ## Characterisation
 
 `char/char.tcl` characterises the netlist that `signoff extract` writes, at both corners, with ngspice decks
-that sweep the table grid inside one process each. Every ngspice run of the project, the sizing sweep
-included, goes through the runner `tcl/ngspice.tcl`.
+that sweep the table grid inside one process each. The decks of every cell and corner go to one pool, and a
+cell that fails is recorded alone while the others finish. Every ngspice run of the project, the sizing sweep
+included, goes through the runner `tcl/ngspice.tcl`, and every own deck of the project's cells reads a model
+include (`tcl/models.tcl`) with only the model files that its devices need.
 
 | File | Content |
 |---|---|
@@ -151,8 +153,9 @@ included, goes through the runner `tcl/ngspice.tcl`.
 | `cells/NAME/NAME.v` | the function and a specify block from the typical Liberty |
 
 The tables start from 7 input transitions by 7 loads and gain points where interpolation between points
-would miss ngspice by more than half of `signoff`'s 5% or 2 ps. `doc/characterisation.md` gives the
-testbenches, the energy definition, the results of `zr_inv_4` and the run times.
+would miss ngspice by more than half of `signoff`'s 5% or 2 ps. Each edge stops once its output has settled.
+The six cells take 73 s on 8 cores and 275 s on 2. `doc/characterisation.md` gives the testbenches, the
+energy definition, the results of `zr_inv_4` and the cost of each cell and corner.
 
 ## Sign-off status
 

@@ -42,6 +42,8 @@ the own stages and audits have keys such as `stage:char:NAME` and `audit:row:NAM
 ## Every stage goes on
 
 Each stage of a cell writes its record with `scripts/record.sh`: `ok`, or `fail` and the end of its log.
+The char stage runs every cell in one process, so `char/char.tcl -record` writes the records itself, with
+the failure of each cell that failed.
 A cell that fails a stage is left out of the later stages, and the other cells go on.
 
 | Stage | A failed cell |
@@ -49,7 +51,7 @@ A cell that fails a stage is left out of the later stages, and the other cells g
 | views (`make -k views`) | has no GDS or LEF, so the audits and `signoff` report it |
 | audit | gets a report without a verdict line; the cross-check tiles the cells that have views |
 | extract (`make -k extract`) | has no extracted netlist and is not characterised |
-| char (`make -k char`) | has no done stamp, so `char/liberty.tcl` leaves it out of the Liberty and exits 1 |
+| char (`make char`, one pool of every cell's decks) | has no done stamp, so `char/liberty.tcl` leaves it out of the Liberty and exits 1; the pool drops only that cell's decks |
 | block | is left out of the block's netlist and platform, because the typical Liberty does not hold it; if it is `zr_buf_8`, the flow's resizer finds no buffer (RSZ-0022), and the block fails |
 | signoff | fails its own items, and `routed` and `rebuilt` fail on the LIBRARY line |
 
