@@ -42,12 +42,12 @@ and only those model files that define a device the netlists call. For the `zr_`
 out. A device that no file of the section defines stops the run with its name. The balance check, the sizing
 sweeps and the kit twin bench read the same include, and `signoff` keeps its own models.
 
-| Deck | ngspice start |
-|---|---:|
-| full `.lib` section | 6.4 to 6.6 s |
-| model include | 0.17 s |
+| Deck | Full `.lib` section | Model include |
+|---|---:|---:|
+| one device of each type, operating point | 6.4 to 6.6 s | 0.17 s |
+| extracted `zr_clkbuf_16`, operating point | 7.63 s | 0.24 s |
 
-These are three runs each of a small operating-point deck with one device of each type. `tests/models.test`
+The first row is three runs each, the second one run with the full section and three with the include. `tests/models.test`
 holds the drain currents of `nfet_01v8`, `pfet_01v8` and `pfet_01v8_hvt` through the include equal to those
 through the full section at tt and ss, to 1e-9.
 
@@ -74,8 +74,8 @@ The final state of one edge is the starting state of the other, so the supply cu
 operating point gives the leakage that is taken off. A rising output stops 0.01% short of the rail, and
 taking off the load's charge at that voltage rather than C V<sup>2</sup> removes the charge still missing.
 The band is 0.01% rather than 1% because in a buffer the internal stage still draws charge after the output
-has entered a wider band. At 0.1% the falling energy of `zr_clkbuf_16` at ss and 0.5 fF was 1.1% low against
-a run with long fixed windows, and at 0.01% it is within 0.1%.
+has entered a wider band. At 0.1% the falling energy of `zr_clkbuf_16` at ss, 0.122 ns and 0.5 fF was 1.09% low
+against a run with long fixed windows, and at 0.01% it is 0.11% low.
 
 A side input is held at each value that lets the arc through, each in a deck of its own, and every table
 holds the slowest side state at each point. The slew must be positive, the input charge must have the sign
@@ -140,19 +140,21 @@ characteriser, run as `tclsh char/char.tcl -record` with the six cells on 8 core
 | `zr_clkbuf_16` | ss | 475 / 439 | 10 / 16 | 762 ms | 376 ms | 4.29 ns | 2.47 ns | 1.70 ns |
 
 Points and decks are given as before / after. The analysis time a point covers both edges. The old windows
-ran 2.9 times as long as the output needed to settle to 1%. An edge now stops where the output settles to
+ran 2.5 to 3.4 times as long as the output needed to settle to 1%. An edge now stops where the output settles to
 0.01%, or at the end of the input ramp where that comes later.
 
 | Run | Wall | Core-seconds busy | Idle | ngspice starts |
 |---|---:|---:|---:|---:|
-| before, 8 cores (six cells one after another) | 275 s | 1617 (CPU) | 580 | 60, about 7 s each |
-| before, 2 cores (CI stage) | 1036 s | 2006 | 66 | 60 |
-| after, 8 cores | 73 s | 571 | 10 | 112, about 0.2 s each |
+| before, 8 cores | 275 s | 1617 (CPU) | 580 | 66, about 7.5 s each |
+| before, 2 cores | 797 s | 1517 (CPU) | 78 | 30 |
+| after, 8 cores | 73 s | 571 | 10 | 112, about 0.24 s each |
 | after, 2 cores | 275 s | 547 | 2 | 112 |
 
-The 8-core "before" run is `make -k char` on this machine, whose CPU time (`/usr/bin/time -v`) stands in
-for the busy time that the old runner did not count. The 2-core "before" figures are those of the CI run in
-`doc/ci.md`.
+The "before" runs are `make -k char` of commit ae39734 on a copy of the built tree, the 2-core one under
+`taskset -c 0,1`. Its runner did not count busy time, so their CPU time (`/usr/bin/time -v`) stands in, and
+the cells ran one after another. The clean-clone CI run of that commit took 1036 s for the char stage on 2
+cores (`doc/ci.md`). The old decks aborted three points at both corners with "Timestep too small"; the new
+ones abort none.
 
 ## Agreement with the old tables
 
@@ -167,8 +169,9 @@ for the busy time that the old runner did not count. The 2-core "before" figures
 
 The bar is 1% or 0.5 ps for delay and slew and 1% for energy. The 24 energy points are all at ss: 22
 rising-output points of the two buffers, at the lightest and the heaviest loads, and two falling-output
-points of `zr_inv_4` whose energy is near zero (0.37 and 0.56 fJ). At three of them a run of the old testbench
-with its windows lengthened to 3 ns plus 40 ns at the largest load gives the new value, not the old one:
+points of `zr_inv_4` whose energy is near zero (0.37 and 0.56 fJ). At the three buffer points below, a run of
+the old testbench with its windows lengthened to 3 ns plus 40 ns at the largest load gives the new value, and
+at the `zr_inv_4` point it gives the old one:
 
 | Point (ss) | Old table | Old testbench, long windows | New table |
 |---|---:|---:|---:|
