@@ -769,8 +769,7 @@ proc char::Begin {cell} {
         set axes [axes $description]
     }
     set state($cell) [dict create description $description axes $axes open {} records {} leakage {} \
-        pass 1 centre {0.0 ""} jobs {} again {} pending 0 phase pass started [clock milliseconds] \
-        points {} decks {} finished 0]
+        pass 1 centre {0.0 ""} jobs {} pending 0 phase pass started [clock milliseconds] decks {} finished 0]
     return [Pass $cell]
 }
 
@@ -809,8 +808,8 @@ proc char::Watch {cell jobs} {
     return $watched
 }
 
-# One deck of the cell closed; after the last one of a step take the next step.
-# Any error here fails the cell alone, because an error in a then script would stop the pool.
+# One deck of the cell closed; after the last one of a step take the next step, and fail the cell alone
+# on any error
 proc char::Closed {cell} {
     variable state
     variable failed
