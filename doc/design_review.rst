@@ -342,9 +342,9 @@ under ``taskset -c 0,1``, and ran ``make -n`` on a copy.
      - Savings are counted in core-seconds on 2 cores: a generated model include (an ngspice start falls from
        about 7 s to 0.2 s), edges that stop once the output has settled, a largest step that follows a slow
        ramp, one pool of every cell's decks, a cheaper noise bench and stamped report studies.
-     - covered for characterisation: the char stage of the six cells took 275 s on 2 cores
-       (``taskset -c 0,1``) against 1036 s, 547 busy core-seconds against 2006 (``doc/characterisation.md``,
-       ``doc/ci.md``); ``tests/models.test``, ``tests/char.test`` char-1.6 to 1.11c and 7.x,
+     - covered for characterisation: in clean-clone CI on 2 cores (``taskset -c 0,1``) the char stage of
+       the six cells took 267 s against 1036 s, 531 busy core-seconds against 2006 (``doc/ci.md``,
+       ``doc/characterisation.md``); ``tests/models.test``, ``tests/char.test`` char-1.6 to 1.11c and 7.x,
        ``tests/ngspice.test`` ngspice-3.6 to 4.6. The noise bench and the report studies are still open
        (D5)
    * - D2

@@ -154,8 +154,9 @@ include (`tcl/models.tcl`) with only the model files that its devices need.
 
 The tables start from 7 input transitions by 7 loads and gain points where interpolation between points
 would miss ngspice by more than half of `signoff`'s 5% or 2 ps. Each edge stops once its output has settled.
-The six cells take 73 s on 8 cores and 275 s on 2. `doc/characterisation.md` gives the testbenches, the
-energy definition, the results of `zr_inv_4` and the cost of each cell and corner.
+In the clean-clone CI runs of `doc/ci.md` the char stage took 74 s on 8 cores and 267 s on 2.
+`doc/characterisation.md` gives the testbenches, the energy definition, the results of `zr_inv_4` and the
+cost of each cell and corner.
 
 ## Sign-off status
 
