@@ -35,12 +35,12 @@ foreach path [lsort [glob -nocomplain -directory $here *.test]] {
 }
 
 # run them in this interpreter
-set broken 0
-foreach path $files {
+# Source one file in the global scope; the file's own globals cannot reach this path
+proc run_file {path} {
     puts "== [file tail $path]"
-    if {[catch {uplevel #0 [list source -encoding utf-8 $path]} message]} {
+    set failed [catch {uplevel #0 [list source -encoding utf-8 $path]} message]
+    if {$failed} {
         puts "[file tail $path]: cannot source: $message"
-        incr broken
     }
 
     # Count a file that stopped early or never cleaned up.
@@ -50,6 +50,12 @@ foreach path $files {
         tcltest::cleanupTests
         info script $runner
     }
+    return $failed
+}
+
+set broken 0
+foreach file $files {
+    incr broken [run_file $file]
 }
 
 # report the totals

@@ -194,7 +194,7 @@ test ngspice-3.4 {without a job count a second deck starts before the first ends
     lindex $started 0
 } -result 1
 
-# The log is opened after ngspice starts and outside the runner's checks.
+# The runner opens the log before it starts ngspice, so a blocked log stops the deck before it runs.
 test ngspice-3.5 {a log that cannot be written fails with the deck name} -body {
     set folder [ngspice::prepare [file join $scratch log]]
     divider blocked {RESULT r=$r vout=$&vout} {} $folder
