@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl liberty.tcl]
 source [file join $root char arcs.tcl]
 
-namespace eval agree {
+namespace eval liberty_agree {
     # bar of a point: a share of the reference, and for delay and slew a floor in ns
     variable share 0.01
     variable floor_ns 0.0005
@@ -18,7 +18,7 @@ namespace eval agree {
 }
 
 # Read the tables of every output pin, as cell, pin, group type, related pin and table
-proc agree::library {path} {
+proc liberty_agree::library {path} {
     if {[catch {Library $path} result]} {
         regsub {^(liberty|agree): } $result {} result
         if {[string first $path $result] < 0} {
@@ -29,7 +29,7 @@ proc agree::library {path} {
     return $result
 }
 
-proc agree::Library {path} {
+proc liberty_agree::Library {path} {
     variable timing_tables
     variable power_tables
     if {![file isfile $path]} {
@@ -88,7 +88,7 @@ proc agree::Library {path} {
 }
 
 # Hold the units that the printed lines name
-proc agree::Units {library} {
+proc liberty_agree::Units {library} {
     variable units
     dict for {name wanted} $units {
         if {$name eq "capacitive_load_unit"} {
@@ -107,7 +107,7 @@ proc agree::Units {library} {
 }
 
 # Check that every number is finite and both axes rise with two points to interpolate between
-proc agree::Check {table what} {
+proc liberty_agree::Check {table what} {
     foreach value [concat {*}[lrange $table 0 1] {*}[lindex $table 2]] {
         if {[regexp -nocase {nan|inf} $value]} {
             error "$what holds $value"
@@ -126,7 +126,7 @@ proc agree::Check {table what} {
 }
 
 # Bar of one point, in the table's unit
-proc agree::bar {kind reference} {
+proc liberty_agree::bar {kind reference} {
     variable share
     variable floor_ns
     set bar [expr {$share * abs($reference)}]
@@ -140,7 +140,7 @@ proc agree::bar {kind reference} {
 #
 # The Liberty writer prints six significant figures, so a grid end written by another
 # run may be one off in the sixth figure; a point that close to an end is moved onto it.
-proc agree::on_axis {axis value} {
+proc liberty_agree::on_axis {axis value} {
     set low [lindex $axis 0]
     set high [lindex $axis end]
     if {$value < $low} {
@@ -153,7 +153,7 @@ proc agree::on_axis {axis value} {
 }
 
 # Compare every reference point of one table with the candidate's table
-proc agree::table {where kind reference candidate} {
+proc liberty_agree::table {where kind reference candidate} {
     lassign $reference slews loads rows
     lassign $candidate candidate_slews candidate_loads candidate_rows
     set points {}
@@ -191,7 +191,7 @@ proc agree::table {where kind reference candidate} {
 }
 
 # Compare a candidate Liberty with its reference
-proc agree::pair {reference_path candidate_path} {
+proc liberty_agree::pair {reference_path candidate_path} {
     variable timing_tables
     variable power_tables
     set reference [dict get [library $reference_path] cells]
@@ -246,7 +246,7 @@ proc agree::pair {reference_path candidate_path} {
 }
 
 # Describe one point: where it is, the two values and the difference
-proc agree::describe {point} {
+proc liberty_agree::describe {point} {
     set kind [dict get $point kind]
     set unit [expr {$kind eq "energy" ? "pJ" : "ns"}]
     set small [expr {$kind eq "energy" ? "fJ" : "ps"}]
@@ -269,7 +269,7 @@ proc agree::describe {point} {
 }
 
 # Lines of the verdict over the results of every pair
-proc agree::lines {results} {
+proc liberty_agree::lines {results} {
     set lines {}
     set count 0
     set misses {}
@@ -333,7 +333,7 @@ proc agree::lines {results} {
 }
 
 # Fail unless every point passed, nothing was missing and something was compared
-proc agree::failed {results} {
+proc liberty_agree::failed {results} {
     set count 0
     foreach result $results {
         if {[llength [dict get $result missing]]} {
@@ -360,7 +360,7 @@ if {[llength $argv] == 0 || [llength $argv] % 2} {
 }
 set results {}
 foreach {reference candidate} $argv {
-    if {[catch {agree::pair $reference $candidate} result]} {
+    if {[catch {liberty_agree::pair $reference $candidate} result]} {
         puts stderr $result
         exit 1
     }
@@ -372,7 +372,7 @@ foreach {reference candidate} $argv {
         [llength [dict get $result points]] points, $misses past the bar"
     lappend results $result
 }
-foreach line [agree::lines $results] {
+foreach line [liberty_agree::lines $results] {
     puts $line
 }
-exit [agree::failed $results]
+exit [liberty_agree::failed $results]

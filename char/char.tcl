@@ -839,7 +839,7 @@ proc char::Step {cell} {
     set jobs [dict get $current jobs]
     set results {}
     foreach job $jobs {
-        dict set results [dict get $job deck] [dict get $ngspice::results [dict get $job deck]]
+        dict set results [dict get $job deck] [ngspice::records [dict get $job deck]]
     }
 
     # Run aborted points again before judging the pass

@@ -163,6 +163,15 @@ proc ngspice::group_failed {group} {
     return [dict exists $broken $group]
 }
 
+# Records of a deck that has finished in the run going on
+proc ngspice::records {deck} {
+    variable results
+    if {![dict exists $results $deck]} {
+        error "ngspice: $deck has no records"
+    }
+    return [dict get $results $deck]
+}
+
 # Times of the last run
 proc ngspice::usage {} {
     variable usage

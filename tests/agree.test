@@ -99,18 +99,18 @@ proc agree_moved {table moves} {
 proc agree_case {name reference candidate} {
     set reference_path [agree_library ${name}_reference {*}$reference]
     set candidate_path [agree_library ${name}_candidate {*}$candidate]
-    return [agree::pair $reference_path $candidate_path]
+    return [liberty_agree::pair $reference_path $candidate_path]
 }
 
 # Count the points past the bar and give the last line
 proc agree_verdict {result} {
-    set lines [agree::lines [list $result]]
-    return [list [agree::failed [list $result]] [lindex $lines end]]
+    set lines [liberty_agree::lines [list $result]]
+    return [list [liberty_agree::failed [list $result]] [lindex $lines end]]
 }
 
 # Lines of a result that match a pattern
 proc agree_matching {result pattern} {
-    return [lsearch -all -inline -glob [agree::lines [list $result]] $pattern]
+    return [lsearch -all -inline -glob [liberty_agree::lines [list $result]] $pattern]
 }
 
 # Run the command line and give its status and last line
@@ -249,15 +249,15 @@ test grid-1.4 {an axis end a few units off in the sixth figure is taken as the e
 
 # broken inputs and missing parts
 test broken-1.1 {a missing candidate file fails naming it} -body {
-    agree::pair [agree_library missing_reference] [file join $scratch none.lib]
+    liberty_agree::pair [agree_library missing_reference] [file join $scratch none.lib]
 } -returnCodes error -match glob -result {agree: cannot read */agree_scratch/none.lib}
 
 test broken-1.2 {a garbled file fails naming it and its line} -body {
-    agree::pair [agree_library garbled_reference] [file join $root tests cases agree garbled.lib]
+    liberty_agree::pair [agree_library garbled_reference] [file join $root tests cases agree garbled.lib]
 } -returnCodes error -match glob -result {agree: */tests/cases/agree/garbled.lib:10: expected ';', found '\}'}
 
 test broken-1.3 {a garbled reference is named, not the candidate read after it} -body {
-    agree::pair [file join $root tests cases agree garbled.lib] [agree_library garbled_candidate]
+    liberty_agree::pair [file join $root tests cases agree garbled.lib] [agree_library garbled_candidate]
 } -returnCodes error -match glob -result {agree: */tests/cases/agree/garbled.lib:10: *}
 
 test broken-1.4 {a table with a short row fails naming the file} -body {
@@ -287,8 +287,8 @@ test broken-1.8 {a time unit other than 1ns fails naming it} -body {
 
 test broken-1.9 {no point to compare fails} -body {
     set empty [agree_library empty -cells {}]
-    set result [agree::pair $empty $empty]
-    list [agree::failed [list $result]] [agree::lines [list $result]]
+    set result [liberty_agree::pair $empty $empty]
+    list [liberty_agree::failed [list $result]] [liberty_agree::lines [list $result]]
 } -result {1 {{agree: no delay points} {agree: no slew points} {agree: no energy points} {agree: the references hold no table point to compare} {agree: 0 points, 0 past the bar}}}
 
 test broken-1.10 {a value that is not a finite number fails naming the file} -body {

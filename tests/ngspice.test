@@ -323,4 +323,13 @@ test ngspice-4.6 {a non-zero exit and a failed measure fail only their groups} -
     list [dict keys $results] [lsort -stride 2 [ngspice::failed]]
 } -result {fine.spice {exits {ngspice: quit.spice: ngspice failed: child process exited abnormally} measures {ngspice: never.spice: measure cross failed}}}
 
+test ngspice-4.7 {a then script reads the records of its own deck, and a deck without records fails} -body {
+    set folder [ngspice::prepare [file join $scratch records]]
+    set job [dict create deck [divider own {RESULT r=$r vout=$&vout} {} $folder] count 3 \
+        then {set ::seen [llength [ngspice::records own.spice]]}]
+    set ::seen 0
+    ngspice::run $folder [list $job] 1
+    list $::seen [catch {ngspice::records absent.spice} message] $message
+} -result {3 1 {ngspice: absent.spice has no records}}
+
 cleanupTests
