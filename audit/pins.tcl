@@ -344,6 +344,14 @@ proc pins::Join {parents a b} {
     set parent([Root parent $a]) [Root parent $b]
 }
 
+# Summary line of one cell
+proc pins::verdict {cell count} {
+    if {!$count} {
+        return "$cell: clean"
+    }
+    return "$cell: $count finding[expr {$count == 1 ? {} : {s}}]"
+}
+
 # Check the signal pins of one cell; returns pin lines and findings
 proc pins::check {cell lef tech li1_nets} {
     set x_offset [nm [spec::var pin_x_offset_um]]
@@ -546,7 +554,7 @@ proc pins::main {arguments} {
             continue
         }
         set count [llength $findings]
-        set verdict [expr {$count ? "$cell: $count finding[expr {$count == 1 ? {} : {s}}]" : "$cell: clean"}]
+        set verdict [verdict $cell $count]
         set channel [open [file join $out_folder $cell.pins.txt] w]
         puts $channel "# Pin check of $cell, written by audit/pins.tcl from $lef_path and $gds_path"
         foreach line [concat $lines $findings] {

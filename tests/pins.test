@@ -260,4 +260,9 @@ test pins-6.2 {an empty window fails} -body {
     move_pin::apply "magscale 1 2\nrect 0 0 10 10\n" {20 20 30 30} 1 0
 } -returnCodes error -result {move_pin: no shape inside the window 20 20 30 30}
 
+# summary line of a cell
+test pins-7.1 {one finding reads singular, two plural, none clean} -body {
+    list [pins::verdict zr_inv_4 1] [pins::verdict zr_inv_4 2] [pins::verdict zr_inv_4 0]
+} -result {{zr_inv_4: 1 finding} {zr_inv_4: 2 findings} {zr_inv_4: clean}}
+
 cleanupTests
