@@ -29,30 +29,41 @@ proc plot::plan {config} {
         states $states \
         charges [lsort -real [spec::var strike_charges_fc]] \
         multiples [lsort -real [dict get $settings strike_multiples]] \
-        widths [lsort -integer [spec::var noise_widths_ps]] \
-        heights [lsort -real [spec::var noise_heights_vdd]] \
+        widths [study::noise_widths $settings] \
         corners [lmap corner [spec::corners] {dict get $corner name}]]
 }
 
-# Every study row of the plan, each with its kind
+# Every study row of the plan, each with its kind and the one corner it is measured at, or none
 proc plot::rows {plan} {
     set result {}
     foreach node [dict get $plan nodes] {
         foreach state [dict get $plan states] {
             set stem strike_n${node}_$state
             foreach charge [dict get $plan charges] {
-                dict set result ${stem}_[study::charge_label $charge] width
+                dict set result ${stem}_[study::charge_label $charge] {width {}}
             }
-            dict set result ${stem}_qcrit charge
+            dict set result ${stem}_qcrit {charge {}}
             foreach multiple [dict get $plan multiples] {
-                dict set result ${stem}_[study::multiple_label $multiple] width
+                dict set result ${stem}_[study::multiple_label $multiple] {width {}}
             }
         }
     }
     foreach width [dict get $plan widths] {
-        dict set result noise_w[format %03d $width] height
+        dict set result [unreached_row $width] {flag {}}
+        foreach corner [dict get $plan corners] {
+            dict set result [height_row $width $corner] [list height $corner]
+        }
     }
     return $result
+}
+
+# Rows of the noise curve: the unreached flag of a width, and its least height at one corner
+proc plot::unreached_row {width} {
+    return noise_[study::width_label $width]_unreached
+}
+
+proc plot::height_row {width corner} {
+    return noise_[study::width_label $width]_$corner
 }
 
 # Read the study rows of one values file into VALUES, keyed by row and corner
@@ -106,10 +117,19 @@ proc plot::read_values {path plan valuesVar placesVar} {
             error "plot: $place: value '$value' is not a number: $line"
         }
 
-        # Zero stands for a masked width or an unreached height, so only the critical charge must be above it
-        set kind [dict get $rows $row]
+        # Zero stands for a masked width, so only the critical charge and a least height must be above it
+        lassign [dict get $rows $row] kind only
+        if {$only ne "" && $corner ne $only} {
+            error "plot: $place: $row is a row of $only, not of $corner: $line"
+        }
         if {$kind eq "charge" && $value <= 0} {
             error "plot: $place: critical charge $value fC is not above 0: $line"
+        }
+        if {$kind eq "height" && ($value <= 0 || $value > 1)} {
+            error "plot: $place: least height $value is not a share of the supply above 0: $line"
+        }
+        if {$kind eq "flag" && $value != 0 && $value != 1} {
+            error "plot: $place: unreached flag $value is neither 0 nor 1: $line"
         }
         if {$value < 0} {
             error "plot: $place: $kind $value is below 0: $line"
@@ -130,13 +150,34 @@ proc plot::read_values {path plan valuesVar placesVar} {
     say "read $count study rows from $path"
 }
 
-# Fail on the first row or corner missing from the values
+# Fail on the first row or corner missing from the values, and on a least height beside an unreached flag
 proc plot::check_complete {plan values paths} {
     set missing {}
-    foreach row [dict keys [rows $plan]] {
+    dict for {row about} [rows $plan] {
+        if {[lindex $about 0] eq "height"} {
+            continue
+        }
         foreach corner [dict get $plan corners] {
             if {![dict exists $values $row $corner]} {
                 lappend missing "$row at $corner"
+            }
+        }
+    }
+
+    # A reached width needs its least height, and an unreached one has none
+    foreach width [dict get $plan widths] {
+        foreach corner [dict get $plan corners] {
+            set flag [unreached_row $width]
+            set row [height_row $width $corner]
+            if {![dict exists $values $flag $corner]} {
+                continue
+            }
+            set unreached [expr {[dict get $values $flag $corner] == 1}]
+            if {!$unreached && ![dict exists $values $row $corner]} {
+                lappend missing "$row at $corner"
+            }
+            if {$unreached && [dict exists $values $row $corner]} {
+                error "plot: $row at $corner holds a least height, but $flag is 1 there"
             }
         }
     }
@@ -160,10 +201,10 @@ proc plot::strike_points {plan values corner node state} {
     return [lsort -real -index 0 $points]
 }
 
-# Widths of one corner that no height reaches
+# Widths of one corner that a full-height pulse does not reach
 proc plot::unreached {plan values corner} {
     return [lmap width [dict get $plan widths] {
-        expr {[dict get $values noise_w[format %03d $width] $corner] == 0 ? $width : [continue]}
+        expr {[dict get $values [unreached_row $width] $corner] == 1 ? $width : [continue]}
     }]
 }
 
@@ -180,13 +221,12 @@ proc plot::write_data {folder plan values} {
 
         # write the noise curve, reached widths only
         set lines [list "# least height of a pulse that reaches the output at $corner" "# width_ps height_vdd"]
+        set unreached [unreached $plan $values $corner]
         foreach width [dict get $plan widths] {
-            set height [dict get $values noise_w[format %03d $width] $corner]
-            if {$height != 0} {
-                lappend lines "$width [format %g $height]"
+            if {$width ni $unreached} {
+                lappend lines "$width [format %g [dict get $values [height_row $width $corner] $corner]]"
             }
         }
-        set unreached [unreached $plan $values $corner]
         if {[llength $unreached] > 0} {
             lappend lines "# unreached at [join $unreached {, }] ps"
         }
@@ -240,8 +280,7 @@ proc plot::script {plan values} {
         "set terminal @terminal size 960,600 font \"sans,10\"" \
         "set termoption noenhanced"]
 
-    # draw the noise curve
-    set highest [lindex [dict get $plan heights] end]
+    # draw the noise curve, whose heights are shares of the supply
     set clauses {}
     foreach corner [dict get $plan corners] {
         set title "$corner, [format %.2f [dict get [spec::corner $corner] vdd]] V"
@@ -254,9 +293,6 @@ proc plot::script {plan values} {
             append title ", unreached at [join $unreached {, }] ps"
         }
         lappend clauses "\"noise_$corner.dat\" using 1:2 with linespoints linewidth 2 title \"$title\""
-        foreach width $widths {
-            set highest [expr {max($highest, [dict get $values noise_w[format %03d $width] $corner])}]
-        }
     }
     lappend lines "" "# noise curve" \
         "set output \"noise.png\"" \
@@ -265,7 +301,7 @@ proc plot::script {plan values} {
         "set ylabel \"Least height (share of the supply)\"" \
         "set logscale x" \
         "set xrange \[[format %g [expr {[lindex $widths 0] / 1.25}]]:[format %g [expr {[lindex $widths end] * 1.25}]]\]" \
-        "set yrange \[0:[format %g [expr {$highest * 1.05}]]\]" \
+        "set yrange \[0:1.05\]" \
         "set xtics ([join $widths {, }])" \
         "set grid" \
         "set key top right" \
@@ -330,20 +366,18 @@ proc plot::table {plan values paths} {
     }
 
     # list the noise curve
-    set highest [format %.2f [lindex [dict get $plan heights] end]]
     lappend lines "" \
         "Least height of an input pulse that reaches n$stages, as a share of the supply;\
-unreached where no height up to $highest does." "" \
+unreached where a pulse at the full supply does not." "" \
         "| Width (ps) | [join $corners { | }] |" \
         "|---:|[string repeat ---:| [llength $corners]]"
     foreach width [dict get $plan widths] {
         set cells {}
         foreach corner $corners {
-            set height [dict get $values noise_w[format %03d $width] $corner]
-            if {$height == 0} {
+            if {[dict get $values [unreached_row $width] $corner] == 1} {
                 lappend cells unreached
             } else {
-                lappend cells [format %.2f $height]
+                lappend cells [format %.3f [dict get $values [height_row $width $corner] $corner]]
             }
         }
         lappend lines "| $width | [join $cells { | }] |"

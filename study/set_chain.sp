@@ -32,8 +32,9 @@ Xload4_2 n4 0 0 vpwr vpwr open4_2 zr_inv_4
 Xload4_3 n4 0 0 vpwr vpwr open4_3 zr_inv_4
 
 .control
-* Time every stage on a rising and a falling input edge 5 ns apart, so each node settles in between
-tran 1p 10.2n 0 1p
+* Time every stage on a rising and a falling input edge 5 ns apart, so each node settles in between.
+* The largest step is 3 ps because at 5 ps the worst-stage mismatch at tt moved 0.1 point from the 1 ps run.
+tran 3p 10.2n 0 3p
 write set_chain_edges.raw v(in) v(n0) v(n1) v(n2) v(n3) v(n4) v(vpwr)
 let half = v(vpwr)[0] / 2
 let vdd_value = v(vpwr)[0]
@@ -70,7 +71,7 @@ print mismatch1_pct mismatch2_pct mismatch3_pct mismatch4_pct mismatch_pct
 
 * Send the 200 ps pulse, 50 % to 50 %, down the chain
 alter @vin[pulse] = [ 0 $&vdd_value 200p 20p 20p 180p 20n ]
-tran 1p 4.2n 0 1p
+tran 3p 4.2n 0 3p
 write set_chain_pulse.raw v(in) v(n0) v(n1) v(n2) v(n3) v(n4) v(vpwr)
 let half = v(vpwr)[0] / 2
 

@@ -97,15 +97,15 @@ test plot-1.3 {the table holds each critical charge in its own cell} -body {
     lrange [table_rows [file join $scratch complete]] 0 3
 } -result {{n1 0 31.7 25.4} {n1 1 44.9 48.8} {n2 0 27.3 21.5} {n2 1 52.7 58.6}}
 
-test plot-1.4 {the table holds each least height in its own cell, unreached where no height reaches} -body {
+test plot-1.4 {the table holds each least height in its own cell, unreached where a full-height pulse does not reach} -body {
     lrange [table_rows [file join $scratch complete]] 4 end
-} -result {{20 unreached 1.00} {100 0.60 0.80} {300 0.40 0.20}}
+} -result {{20 unreached 1.000} {100 0.600 0.800} {300 0.400 0.200} {600 0.300 0.250}}
 
 test plot-1.5 {the noise data leave the unreached width out and the key names it} -body {
     set folder [file join $scratch complete]
     list [data_blocks [file join $folder noise_tt.dat]] [data_blocks [file join $folder noise_ss.dat]] \
         [regexp {"noise_tt.dat" [^\n]*title "tt, 1.80 V, unreached at 20 ps"} [join [text_lines [file join $folder study.gp]] \n]]
-} -result {{{{100 0.6} {300 0.4}}} {{{20 1} {100 0.8} {300 0.2}}} 1}
+} -result {{{{100 0.6} {300 0.4} {600 0.3}}} {{{20 1} {100 0.8} {300 0.2} {600 0.25}}} 1}
 
 test plot-1.6 {a strike line has points at the spec charges and at the multiples of its critical charge} -body {
     set blocks [data_blocks [file join $scratch complete strike_tt.dat]]
@@ -123,10 +123,12 @@ test plot-1.7 {the script names one line a node and state, titled with its criti
 # the corners swapped, and the lines in the other order
 test plot-2.1 {swapped corners swap every critical charge and least height in the table} -body {
     puts "plot.test: drawing the case with its corners swapped"
-    set swapped [scratch_csv swapped.csv [list $header {*}[lmap line $body {string map {,tt, ,ss, ,ss, ,tt,} $line}]]]
+    set swapped [scratch_csv swapped.csv [list $header {*}[lmap line $body {
+        string map {_tt,tt, _ss,ss, _ss,ss, _tt,tt, ,tt, ,ss, ,ss, ,tt,} $line}]]]
     lassign [plot_small swapped $swapped] status
     list $status [table_rows [file join $scratch swapped]]
-} -result {0 {{n1 0 25.4 31.7} {n1 1 48.8 44.9} {n2 0 21.5 27.3} {n2 1 58.6 52.7} {20 1.00 unreached} {100 0.80 0.60} {300 0.20 0.40}}}
+} -result {0 {{n1 0 25.4 31.7} {n1 1 48.8 44.9} {n2 0 21.5 27.3} {n2 1 58.6 52.7} {20 1.000 unreached} {100 0.800 0.600}\
+{300 0.200 0.400} {600 0.250 0.300}}}
 
 test plot-2.2 {the lines in reverse order give the same table} -body {
     puts "plot.test: drawing the case with its lines reversed"
@@ -145,7 +147,7 @@ test plot-2.3 {values files split by corner merge} -body {
 test plot-2.4 {the same row at the same value in two files passes} -body {
     lassign [plot_command -out [file join $scratch twice] {*}$small $complete $complete] status lines
     list $status [lrange $lines 0 1]
-} -match glob -result {0 {{plot: read 46 study rows from */complete.csv} {plot: read 0 study rows from */complete.csv}}}
+} -match glob -result {0 {{plot: read 55 study rows from */complete.csv} {plot: read 0 study rows from */complete.csv}}}
 
 test plot-2.5 {a values file with CRLF line ends passes} -body {
     set path [file join $scratch crlf.csv]
@@ -158,14 +160,15 @@ test plot-2.5 {a values file with CRLF line ends passes} -body {
 
 test plot-2.6 {a corner that no pulse reaches at any width is drawn as a key note alone} -body {
     puts "plot.test: drawing a case where no pulse reaches at ss"
-    set unreached [scratch_csv unreached.csv [list $header {*}[lmap line $body {
-        regsub {^(noise_w\d+,ss),[^,]*,} $line {\1,0.0,}}]]]
+    set lines [lsearch -all -inline -not -regexp $body {^noise_w\d+_ss,}]
+    set unreached [scratch_csv unreached.csv [list $header {*}[lmap line $lines {
+        regsub {^(noise_w\d+_unreached,ss),[^,]*,} $line {\1,1.0,}}]]]
     lassign [plot_small unreached $unreached] status
     set text [join [text_lines [file join $scratch unreached study.gp]] \n]
     list $status [lrange [table_rows [file join $scratch unreached]] 4 end] \
         [regexp {keyentry with linespoints title "ss, 1.60 V, unreached at every width"} $text] \
         [png_size [file join $scratch unreached noise.png]]
-} -result {0 {{20 unreached unreached} {100 0.60 unreached} {300 0.40 unreached}} 1 {960 600}}
+} -result {0 {{20 unreached unreached} {100 0.600 unreached} {300 0.400 unreached} {600 0.300 unreached}} 1 {960 600}}
 
 # inputs that must fail
 test plot-3.1 {no values file fails} -body {
@@ -196,9 +199,9 @@ test plot-3.6 {a row twice with another value fails, naming both lines} -body {
 
 test plot-3.7 {a row twice with another value in a second file fails} -body {
     set changed [scratch_csv changed.csv [list $header {*}[lmap line $body {
-        expr {[string match noise_w100,ss,* $line] ? "noise_w100,ss,0.9,,layout" : $line}}]]]
+        expr {[string match noise_w100_ss,ss,* $line] ? "noise_w100_ss,ss,0.9,,layout" : $line}}]]]
     plot_small none $complete $changed
-} -match glob -result {1 {plot: */changed.csv:51: noise_w100 at ss is 0.9 here and 0.8 on */complete.csv:51}}
+} -match glob -result {1 {plot: */changed.csv:54: noise_w100_ss at ss is 0.9 here and 0.8 on */complete.csv:54}}
 
 test plot-3.8 {a missing row fails, naming it and its corner} -body {
     plot_small none [scratch_csv missing.csv [list $header {*}[lsearch -all -inline -not $body strike_n2_1_x3,ss,*]]]
@@ -206,11 +209,13 @@ test plot-3.8 {a missing row fails, naming it and its corner} -body {
 
 test plot-3.9 {a missing corner fails} -body {
     plot_small none [scratch_csv tt_only.csv [list $header {*}[lsearch -all -inline $body *,tt,*]]]
-} -match glob -result {1 {plot: no row strike_n1_0_q020 at ss and 22 more in */tt_only.csv}}
+} -match glob -result {1 {plot: no row strike_n1_0_q020 at ss and 23 more in */tt_only.csv}}
 
-test plot-3.10 {a missing noise width fails} -body {
-    plot_small none [scratch_csv no_width.csv [list $header {*}[lsearch -all -inline -not $body noise_w300,tt,*]]]
-} -match glob -result {1 {plot: no row noise_w300 at tt in */no_width.csv}}
+test plot-3.10 {a missing unreached flag, and a reached width without its least height, fail} -body {
+    list [plot_small none [scratch_csv no_flag.csv [list $header {*}[lsearch -all -inline -not $body noise_w300_unreached,tt,*]]]] \
+        [plot_small none [scratch_csv no_height.csv [list $header {*}[lsearch -all -inline -not $body noise_w600_ss,ss,*]]]]
+} -match glob -result {{1 {plot: no row noise_w300_unreached at tt in */no_flag.csv}}\
+{1 {plot: no row noise_w600_ss at ss in */no_height.csv}}}
 
 test plot-3.11 {a corner or a node that the spec does not name fails} -body {
     list [plot_small none [file join $cases other_corner.csv]] [plot_small none [file join $cases other_node.csv]]
@@ -222,7 +227,24 @@ test plot-3.12 {a critical charge of 0 and a negative width fail} -body {
 } -match glob -result {{1 {plot: */zero_qcrit.csv:2: critical charge 0.0 fC is not above 0: *}}\
 {1 {plot: */negative_width.csv:2: width -4.2 is below 0: *}}}
 
-test plot-3.13 {an unknown option fails} -body {
+test plot-3.13 {a least height beside an unreached flag fails} -body {
+    plot_small none [scratch_csv both.csv [list {*}$complete_lines noise_w020_tt,tt,0.9,,layout]]
+} -result {1 {plot: noise_w020_tt at tt holds a least height, but noise_w020_unreached is 1 there}}
+
+test plot-3.14 {a least height at the other corner's row fails} -body {
+    plot_small none [scratch_csv other_row.csv [list {*}$complete_lines noise_w100_tt,ss,0.6,,layout]]
+} -match glob -result {1 {plot: */other_row.csv:63: noise_w100_tt is a row of tt, not of ss: noise_w100_tt,ss,0.6,,layout}}
+
+test plot-3.15 {an unreached flag neither 0 nor 1, and a least height of 0 or above 1, fail} -body {
+    lmap {row value} {noise_w300_unreached,tt 0.5 noise_w300_tt,tt 0.0 noise_w300_tt,tt 1.2} {
+        set lines [lmap line $body {expr {[string match $row,* $line] ? "$row,$value,,layout" : $line}}]
+        lindex [plot_small none [scratch_csv bad_value.csv [list $header {*}$lines]]] 1
+    }
+} -match glob -result {{plot: */bad_value.csv:55: unreached flag 0.5 is neither 0 nor 1: *}\
+{plot: */bad_value.csv:57: least height 0.0 is not a share of the supply above 0: *}\
+{plot: */bad_value.csv:57: least height 1.2 is not a share of the supply above 0: *}}
+
+test plot-3.16 {an unknown option fails} -body {
     plot_small none -size 2 $complete
 } -result {1 {plot: unknown option -size}}
 
@@ -292,11 +314,22 @@ test plot-4.5 {a reader redraws the plots with the png terminal from the folder}
 puts "plot.test: drawing a case with every row of signoff/study.toml"
 set study_rows [lmap entry [dict get [spec::read [file join $root signoff study.toml]] spec] {
     set name [dict get $entry name]
-    expr {[regexp {^(strike_n\d_\d_(q\d{3}|qcrit|x[0-9p]+)|noise_w\d{3})$} $name] ? $name : [continue]}
+    expr {[regexp {^(strike_n\d_\d_(q\d{3}|qcrit|x[0-9p]+)|noise_w\d{3,4}_(unreached|tt|ss))$} $name] ? $name : [continue]}
 }]
 set project_lines [list $header]
 foreach corner {tt ss} {
     foreach row $study_rows {
+        if {[regexp {^noise_w(\d+)_(\w+)$} $row -> width kind]} {
+
+            # widths below 30 ps reach n4 at neither corner
+            set width [scan $width %d]
+            if {$kind eq "unreached"} {
+                lappend project_lines "$row,$corner,[expr {$width < 30}],,layout"
+            } elseif {$kind eq $corner && $width >= 30} {
+                lappend project_lines "$row,$corner,[expr {$corner eq "tt" ? 0.5 : 0.6}],,layout"
+            }
+            continue
+        }
         if {[regexp {^strike_n(\d)_(\d)_(.*)$} $row -> node state point]} {
             set critical [expr {20.0 + 5 * $node + 3 * $state + ($corner eq "ss" ? 4 : 0)}]
             if {$point eq "qcrit"} {
@@ -307,9 +340,6 @@ foreach corner {tt ss} {
             } else {
                 set value [expr {50 + 40 * log([string map {p .} [string range $point 1 end]])}]
             }
-        } else {
-            set width [scan [string range $row 7 end] %d]
-            set value [expr {$width < 30 ? 0 : ($corner eq "tt" ? 0.5 : 0.6)}]
         }
         lappend project_lines "$row,$corner,$value,,layout"
     }
@@ -319,7 +349,7 @@ set project_run [plot_command -out [file join $scratch project] [scratch_csv pro
 test plot-5.1 {every study row of the project's configuration is read and drawn} -body {
     list [llength $study_rows] [lindex $project_run 0] [lindex $project_run 1 0] \
         [lmap name {noise.png strike_tt.png strike_ss.png} {png_size [file join $scratch project $name]}]
-} -match glob -result {170 0 {plot: read 340 study rows from */project.csv} {{960 600} {960 600} {960 600}}}
+} -match glob -result {199 0 {plot: read 368 study rows from */project.csv} {{960 600} {960 600} {960 600}}}
 
 test plot-5.2 {each strike plot has eight lines of nineteen points} -body {
     set text [join [text_lines [file join $scratch project study.gp]] \n]
@@ -330,12 +360,12 @@ test plot-5.2 {each strike plot has eight lines of nineteen points} -body {
 test plot-5.3 {the table has a critical charge for each node and state and a noise line for each width} -body {
     set rows [table_rows [file join $scratch project]]
     list [llength $rows] [lindex $rows 0] [lindex $rows 7] [lindex $rows 8] [lindex $rows end]
-} -result {18 {n1 0 25.0 29.0} {n4 1 43.0 47.0} {10 unreached unreached} {300 0.50 0.60}}
+} -result {21 {n1 0 25.0 29.0} {n4 1 43.0 47.0} {10 unreached unreached} {1000 0.500 0.600}}
 
 # Leave no globals behind for the test files that follow in this interpreter
 foreach name {cases scratch small complete complete_lines header body complete_run folder blocks text swapped
         unreached status tt ss path channel changed saved_path empty terminals here failed output study_rows project_lines
-        corner row node state point critical value charge width project_run rows entry block line lines -> name} {
+        corner row node state point critical value charge width project_run rows entry block line lines -> name kind} {
     unset -nocomplain -- $name
 }
 cleanupTests

@@ -47,8 +47,8 @@ BENCH = re.compile(r"\bset_strike_n(\d+)_(\d+)\b")
 SENSE = re.compile(r"vsense\s+n(\d+)\s+strike\s+0", re.IGNORECASE)
 HELD = re.compile(r"vin\s+in\s+0\s+(?:dc\s+)?(\S+)", re.IGNORECASE)
 
-# Deck shares such as 0.3 miss their grid value by float rounding alone
-SHARE_SLACK = 1e-6
+# A noise run ends with v(n4) within this share of the supply of where it started
+SETTLE_SHARE = 0.05
 
 
 class ReaderError(Exception):
@@ -587,9 +587,8 @@ def multiple_label(multiple):
     return "x" + f"{multiple:g}".replace(".", "p")
 
 
-# Round half away from zero, as Tcl's round() does for the deck's labels
-def noise_label(width, share):
-    return f"w{width:03d}_h{math.floor(share * 100 + 0.5):03d}"
+def width_label(width):
+    return f"w{width:03d}"
 
 
 @dataclass
@@ -621,13 +620,26 @@ def strike_study(settings):
     return StrikeStudy(charges, float(bracket[0]), float(bracket[1]), steps, multiples)
 
 
+@dataclass
+class NoiseStudy:
+    widths: list
+    steps: int
+
+    @property
+    def step(self):
+        return 1 / 2 ** self.steps
+
+
 def noise_study(settings):
-    widths = sorted(positive_list(settings, "noise_widths_ps", limit=1000))
-    heights = sorted(positive_list(settings, "noise_heights_vdd"))
-    _, path = setting(settings, "noise_heights_vdd")
-    if len({noise_label(widths[0], share) for share in heights}) != len(heights):
-        raise ReaderError(f"{path}: noise_heights_vdd holds two shares with one label")
-    return widths, heights
+    widths = (positive_list(settings, "noise_widths_ps", limit=10000)
+              + positive_list(settings, "noise_wide_widths_ps", limit=10000))
+    _, path = setting(settings, "noise_wide_widths_ps")
+    if len(set(widths)) != len(widths):
+        raise ReaderError(f"{path}: noise_wide_widths_ps holds a width of noise_widths_ps")
+    steps, path = setting(settings, "noise_bisect_steps")
+    if not isinstance(steps, int) or isinstance(steps, bool) or not 1 <= steps <= 20:
+        raise ReaderError(f"{path}: noise_bisect_steps is {steps!r}, not a whole number from 1 to 20")
+    return NoiseStudy(sorted(widths), steps)
 
 
 def flag(path, found, name):
@@ -829,88 +841,140 @@ def run_strike(environment, config=CONFIG):
 @dataclass
 class NoiseRun:
     width: int
+    label: str
     share: float
     asked: float
     peak: float
+    input_width: float
     least: float
     reached: bool
 
 
-# Index of the deck's least height in the grid, len(heights) where none reached n4
-def deck_height(path, found, width, heights):
-    label = f"w{width:03d}"
-    least = log_figure(path, found, f"least_height_{label}")
-    unreached = flag(path, found, f"unreached_{label}")
-    if unreached:
-        if least != 0:
-            raise ReaderError(f"{path}: unreached_{label} is 1 but least_height_{label} is {least:g}")
-        return len(heights)
-    for index, share in enumerate(heights):
-        if abs(least - share) <= SHARE_SLACK:
-            return index
-    raise ReaderError(f"{path}: least_height_{label} is {least:g}, no height of the grid")
+# Deck's least height of each width, None where its full-height pulse did not reach n4
+def deck_heights(path, found, study):
+    heights = {}
+    for width in study.widths:
+        label = width_label(width)
+        if flag(path, found, f"unreached_{label}"):
+            if f"least_height_{label}" in found:
+                raise ReaderError(f"{path}: unreached_{label} is 1 but least_height_{label} is printed")
+            heights[width] = None
+            continue
+        least = log_figure(path, found, f"least_height_{label}")
+        if not 0 < least <= 1:
+            raise ReaderError(f"{path}: least_height_{label} is {least:g}, not a share of the supply above 0")
+        heights[width] = least
+    return heights
 
 
-# Raw files of a noise run by width and share, in the order the deck writes them
-def noise_files(widths, heights):
-    return {(width, share): f"noise_{noise_label(width, share)}.raw" for width in widths for share in heights}
+# Raw files of the noise runs by width and run, in the order the deck writes them
+def noise_files(study):
+    return {(width, run): f"noise_{width_label(width)}_{run}.raw" for width in study.widths
+            for run in ["full"] + [step_label(step) for step in range(1, study.steps + 1)]}
 
 
-def measure_noise(folder, vdd, widths, heights, progress=say):
-    names = noise_files(widths, heights)
+# Width in ps of the input pulse at half its own height
+def input_width(raw, time, values):
+    base = values[0]
+    peak = float(np.max(values))
+    if not peak > base:
+        raise ReaderError(f"{raw.path}: v(in) holds no pulse above its start of {base:.4f} V")
+    level = (base + peak) / 2
+    rise = first_crossing(time, values, level, 1)
+    fall = first_crossing(time, values, level, -1, after=rise)
+    if fall is None:
+        raise ReaderError(f"{raw.path}: v(in) rises through {level:.4f} V and does not fall again")
+    return (fall - rise) * 1e12
+
+
+def measure_noise(folder, vdd, study, progress=say):
+    names = noise_files(study)
     stops = planned_stops(folder / DECK, list(names.values()))
-    progress(f"read {folder / DECK}: {len(widths)} widths by {len(heights)} heights planned")
+    progress(f"read {folder / DECK}: {len(study.widths)} widths, each at full height and then "
+             f"{study.steps} bisection steps where it reaches n4")
     log = folder / LOG
     found = read_printed(log)
-    deck = {width: deck_height(log, found, width, heights) for width in widths}
+    deck = deck_heights(log, found, study)
     for path in sorted(folder.glob("noise_*.raw")):
         if path.name not in names.values():
-            raise ReaderError(f"{path}: extra, no run of the grid writes this file")
+            raise ReaderError(f"{path}: extra, the study plans no run that writes this file")
     half = vdd / 2
 
-    # Walk each width's heights up to the first that reaches n4
+    # Read one run and class it by the least of v(n4)
+    def measure(width, run, share):
+        path = folder / names[(width, run)]
+        raw = RawFile.read(path)
+        check_run(raw, stops[path.name], vdd)
+        time = raw.vector("time")
+        waves = nodes(raw, ["v(in)", "v(n0)", "v(n4)"])
+        out = waves["v(n4)"]
+        if out[0] < half:
+            raise ReaderError(f"{path}: v(n4) starts at {out[0]:.4f} V, low with the input held at 0")
+        if out[-1] < out[0] - SETTLE_SHARE * vdd:
+            raise ReaderError(f"{path}: v(n4) ends at {out[-1]:.4f} V, not settled back to its start at "
+                              f"{out[0]:.4f} V")
+        least = float(np.min(out))
+        result = NoiseRun(width, run, share, share * vdd, float(np.max(waves["v(in)"])),
+                          input_width(raw, time, waves["v(in)"]), least, least < half)
+        progress(f"read {path}: {'binary' if raw.binary else 'ASCII'}, {raw.points} points to "
+                 f"{time[-1] * 1e9:.4f} ns, n4 {'reached' if result.reached else 'kept'}")
+        return result
+
+    # Replay each width's walk with the reader's own classes
     runs = []
     reader = {}
-    for width in widths:
-        reader[width] = len(heights)
-        for index, share in enumerate(heights):
-            path = folder / names[(width, share)]
-            if reader[width] < len(heights):
-                if path.exists():
-                    raise ReaderError(f"{path}: extra, the {width} ps pulse reached n4 at a lower height")
-                continue
-            if not path.exists():
-                raise ReaderError(f"{path}: missing, though no lower height of the {width} ps pulse reached n4")
-            raw = RawFile.read(path)
-            check_run(raw, stops[path.name], vdd)
-            waves = nodes(raw, ["v(in)", "v(n0)", "v(n4)"])
-            if waves["v(n4)"][0] < half:
-                raise ReaderError(f"{path}: v(n4) starts at {waves['v(n4)'][0]:.4f} V, low with the input held at 0")
-            least = float(np.min(waves["v(n4)"]))
-            run = NoiseRun(width, share, share * vdd, float(np.max(waves["v(in)"])), least, least < half)
-            progress(f"read {path}: {'binary' if raw.binary else 'ASCII'}, {raw.points} points to "
-                     f"{raw.vector('time')[-1] * 1e9:.4f} ns, n4 {'reached' if run.reached else 'kept'}")
-            runs.append(run)
-            if run.reached:
-                reader[width] = index
+    for width in study.widths:
+        full = measure(width, "full", 1.0)
+        runs.append(full)
+        path = folder / names[(width, "full")]
+        if full.reached == (deck[width] is None):
+            raise ReaderError(f"{path}: v(n4) falls to {full.least:.4f} V, {'below' if full.reached else 'above'} "
+                              f"half the supply, but the deck calls the {width} ps pulse "
+                              f"{'unreached' if deck[width] is None else 'reached'} at full height")
+        steps = [step_label(step) for step in range(1, study.steps + 1)]
+        if not full.reached:
+            for run in steps:
+                if (folder / names[(width, run)]).exists():
+                    raise ReaderError(f"{folder / names[(width, run)]}: extra, the {width} ps pulse did not "
+                                      f"reach n4 at full height")
+            reader[width] = None
+            continue
+        low, high = 0.0, 1.0
+        for run in steps:
+            if not (folder / names[(width, run)]).exists():
+                raise ReaderError(f"{folder / names[(width, run)]}: missing, though the {width} ps pulse "
+                                  f"reached n4 at full height")
+            middle = (low + high) / 2
+            runs.append(measure(width, run, middle))
+            if runs[-1].reached:
+                high = middle
+            else:
+                low = middle
+        reader[width] = high
     return runs, deck, reader
 
 
-def compare_noise(runs, deck, reader, heights, progress=say):
-    progress(f"{'width ps':>8} {'share':>6} {'asked V':>8} {'in V':>8} {'off %':>8} {'n4 least V':>10}  n4")
+def compare_noise(runs, deck, reader, study, progress=say):
+    progress(f"{'width ps':>8} {'run':>4} {'share':>9} {'asked V':>8} {'in V':>8} {'off %':>8} "
+             f"{'in ps':>9} {'n4 least V':>10}  n4")
     for run in runs:
-        progress(f"{run.width:8d} {run.share:6g} {run.asked:8.4f} {run.peak:8.4f} "
-                 f"{100 * abs(run.peak - run.asked) / run.asked:8.3f} {run.least:10.4f}  "
+        progress(f"{run.width:8d} {run.label:>4} {run.share:9.7f} {run.asked:8.4f} {run.peak:8.4f} "
+                 f"{100 * abs(run.peak - run.asked) / run.asked:8.3f} {run.input_width:9.3f} {run.least:10.4f}  "
                  f"{'reached' if run.reached else 'kept'}")
 
-    def height(index):
-        return "none" if index == len(heights) else f"{heights[index]:g}"
+    def height(value):
+        return "unreached" if value is None else f"{value:.7f}"
 
-    for width in deck:
+    for width in study.widths:
         progress(f"least height of the {width} ps pulse deck {height(deck[width])} raw {height(reader[width])}")
+    reached = [width for width in study.widths if reader[width] is not None]
+    if not reached:
+        progress("no width reaches n4 at full height, so no least height is compared")
     return {
-        "reader_height_diff_steps": max(abs(deck[width] - reader[width]) for width in deck),
+        "reader_height_diff_steps": max((abs(deck[width] - reader[width]) / study.step for width in reached),
+                                        default=0),
         "reader_input_diff_pct": max(100 * abs(run.peak - run.asked) / run.asked for run in runs),
+        "reader_input_width_diff_ps": max(abs(run.input_width - run.width) for run in runs),
     }
 
 
@@ -918,10 +982,11 @@ def run_noise(environment, config=CONFIG):
     folder = run_folder(environment)
     vdd = supply(environment)
     say(f"noise run in {folder}, corner {environment.get('SIGNOFF_CORNER', 'unset')}, {vdd:g} V")
-    widths, heights = noise_study(read_settings(config))
-    say(f"read {config}: widths {' '.join(map(str, widths))} ps, heights {' '.join(f'{share:g}' for share in heights)}")
-    runs, deck, reader = measure_noise(folder, vdd, widths, heights)
-    print_figures(compare_noise(runs, deck, reader, heights))
+    study = noise_study(read_settings(config))
+    say(f"read {config}: widths {' '.join(map(str, study.widths))} ps, bisection in {study.steps} steps "
+        f"of {study.step:g} of the supply")
+    runs, deck, reader = measure_noise(folder, vdd, study)
+    print_figures(compare_noise(runs, deck, reader, study))
 
 
 MODES = {"chain": run_chain, "strike": run_strike, "noise": run_noise}

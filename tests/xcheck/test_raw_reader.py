@@ -225,6 +225,13 @@ def test_spice_numbers(text, value):
     assert raw_reader.spice_number(text) == pytest.approx(value, rel=1e-12)
 
 
+# ngspice reads m as milli, meg as 1e6 and mil as 25.4e-6, and the longer suffixes must win over m
+@pytest.mark.parametrize("text, value", [("2mil", 50.8e-6), ("10MIL", 254e-6), ("2.5meg", 2.5e6), ("3Meg", 3e6),
+                                         ("2m", 2e-3)])
+def test_spice_numbers_with_m_suffixes(text, value):
+    assert raw_reader.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
 @pytest.mark.parametrize("text", ["n1", "1..2", "", "$&stop", "{stop}"])
 def test_spice_numbers_garbled(text):
     with pytest.raises(ValueError):

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +21,11 @@ from raw_cases import run_raw_cases  # noqa: E402
 SCRIPT = ROOT / "xcheck" / "raw_reader.py"
 FIGURE = re.compile(r"^(reader_\w+) = (\S+)$")
 STRIKE_FIGURES = ["reader_width_diff_ps", "reader_masked_diff", "reader_qcrit_diff_steps", "reader_charge_diff_pct"]
-NOISE_FIGURES = ["reader_height_diff_steps", "reader_input_diff_pct"]
+NOISE_FIGURES = ["reader_height_diff_steps", "reader_input_diff_pct", "reader_input_width_diff_ps"]
 ROW = re.compile(r"^raw_reader: (\w+) +([\d.]+) +(\S+) +([\d.]+) +(\S+) +([\d.]+) +([\d.]+) +(masked|upset) +(masked|upset)$")
 CRITICAL = re.compile(r"^raw_reader: critical charge deck (\S+) fC above (\S+) fC, raw (\S+) fC above (\S+) fC")
 LEAST = re.compile(r"^raw_reader: least height of the (\d+) ps pulse deck (\S+) raw (\S+)$")
+NOISE_ROW = re.compile(r"^raw_reader: +(\d+) +(full|b\d\d) +([\d.]+) +([\d.]+) +([\d.]+) +([\d.]+) +([\d.]+) +(-?[\d.]+) +(reached|kept)$")
 
 # The case decks run this study, which the tests hand the reader in place of the sign-off configuration
 STRIKE_SETTINGS = """[vars]
@@ -33,8 +35,9 @@ strike_bisect_steps = 4
 strike_multiples = [1.5, 2]
 """
 NOISE_SETTINGS = """[vars]
-noise_widths_ps = [20, 40, 100]
-noise_heights_vdd = [0.3, 0.5, 0.7, 0.9, 1.0]
+noise_widths_ps = [20, 40]
+noise_wide_widths_ps = [100]
+noise_bisect_steps = 3
 """
 
 # Charges of the strike cases by run, and the output widths of 100 - 5500 / Q ps above 55 fC, None where masked.
@@ -47,9 +50,11 @@ def hand_width(charge):
     return None if charge <= 55 else 100 - 5500 / charge
 
 
-# Least heights of the noise cases by width, None where no height reaches n4
-LEAST_HEIGHTS = {20: None, 40: 0.9, 100: 0.7}
-HEIGHTS = [0.3, 0.5, 0.7, 0.9, 1.0]
+# Least heights of the noise cases by width, None where the full-height pulse does not reach n4, and the shares
+# that three steps from 0 to 1 run: the 40 ps pulse reaches n4 from about 0.79 and the 100 ps one from about 0.55
+LEAST_HEIGHTS = {20: None, 40: 0.875, 100: 0.625}
+NOISE_SHARES = {40: [0.5, 0.75, 0.875], 100: [0.5, 0.75, 0.625]}
+NOISE_STEP = 0.125
 
 
 def say(text):
@@ -138,9 +143,23 @@ def least_heights(result):
     found = {}
     for match in map(LEAST.match, result.stdout.splitlines()):
         if match:
-            found[int(match.group(1))] = tuple(None if value == "none" else float(value)
+            found[int(match.group(1))] = tuple(None if value == "unreached" else float(value)
                                                for value in match.group(2, 3))
     return found
+
+
+# Rows of the noise table as (width, run): (planned share, input peak V, input width ps, n4 class)
+def noise_rows(result):
+    return {(int(match.group(1)), match.group(2)): (float(match.group(3)), float(match.group(5)),
+                                                    float(match.group(7)), match.group(9))
+            for match in map(NOISE_ROW.match, result.stdout.splitlines()) if match}
+
+
+# Bound of a reader row in the project's generated study rows
+def study_bound(row):
+    rows = tomllib.loads((ROOT / "signoff" / "study.toml").read_text())["spec"]
+    bound, = [entry["max"] for entry in rows if entry["name"] == row]
+    return bound
 
 
 def replace_once(path, old, new):
@@ -164,6 +183,13 @@ def scale(factor):
     def change(values):
         values *= factor
     return change
+
+
+# Replace text in the header of a binary raw file
+def replace_binary_header(path, old, new):
+    header, data = path.read_bytes().split(b"Binary:\n", 1)
+    assert header.count(old) == 1
+    path.write_bytes(header.replace(old, new) + b"Binary:\n" + data)
 
 
 # Keep the first points of a raw file and say so in its header
@@ -403,11 +429,16 @@ def test_study_decks_write_the_planned_runs():
         for state in (0, 1):
             stops = raw_reader.planned_stops(ROOT / "study" / f"set_strike_n{node}_{state}.sp", names)
             assert list(stops.values()) == [pytest.approx(1.3e-9)] * len(names)
-    widths, heights = raw_reader.noise_study(settings)
-    names = list(raw_reader.noise_files(widths, heights).values())
-    say(f"{len(names)} noise runs, {names[0]} to {names[-1]}")
-    stops = raw_reader.planned_stops(ROOT / "study" / "set_noise.sp", names)
-    assert list(stops.values()) == [pytest.approx(1.5e-9)] * len(names)
+    noise = raw_reader.noise_study(settings)
+    assert settings["noise_wide_widths_ps"][1].name == "zora.toml"
+    files = raw_reader.noise_files(noise)
+    say(f"{len(files)} noise runs, {list(files.values())[0]} to {list(files.values())[-1]}")
+    assert len(files) == len(noise.widths) * (1 + noise.steps)
+    stops = raw_reader.planned_stops(ROOT / "study" / "set_noise.sp", list(files.values()))
+
+    # Each run stops 800 ps after its pulse, which starts at 100 ps
+    for (width, run), name in files.items():
+        assert stops[name] == pytest.approx((100 + width + 800) * 1e-12), name
 
 
 # Damaged strike inputs
@@ -515,11 +546,17 @@ def test_bad_environment_fails(cases, configs, tmp_path, mode, case, vdd, direct
      ["strike_multiples holds a value twice"]),
     ("strike", "n1_input_low", "[vars]", "[vars\n", ["not TOML"]),
     ("strike", "n1_input_low", "[vars]", 'include = "signoff/absent.toml"\n[vars]', ["absent.toml", "cannot read"]),
-    ("noise", "three_widths", "noise_widths_ps = [20, 40, 100]\n", "", ["noise_widths_ps is not among the [vars]"]),
-    ("noise", "three_widths", "noise_heights_vdd = [0.3, 0.5, 0.7, 0.9, 1.0]", "noise_heights_vdd = [0.3, -0.5]",
-     ["noise_heights_vdd holds -0.5, not a positive number"]),
-    ("noise", "three_widths", "noise_heights_vdd = [0.3, 0.5, 0.7, 0.9, 1.0]", "noise_heights_vdd = [0.3, 0.301]",
-     ["noise_heights_vdd holds two shares with one label"]),
+    ("noise", "three_widths", "noise_widths_ps = [20, 40]\n", "", ["noise_widths_ps is not among the [vars]"]),
+    ("noise", "three_widths", "noise_wide_widths_ps = [100]\n", "", ["noise_wide_widths_ps is not among the [vars]"]),
+    ("noise", "three_widths", "noise_bisect_steps = 3\n", "", ["noise_bisect_steps is not among the [vars]"]),
+    ("noise", "three_widths", "noise_widths_ps = [20, 40]", "noise_widths_ps = [20, -40]",
+     ["noise_widths_ps holds -40, not a positive number"]),
+    ("noise", "three_widths", "noise_wide_widths_ps = [100]", "noise_wide_widths_ps = [100.5]",
+     ["noise_wide_widths_ps holds 100.5, not a whole number below 10000"]),
+    ("noise", "three_widths", "noise_wide_widths_ps = [100]", "noise_wide_widths_ps = [40, 100]",
+     ["noise_wide_widths_ps holds a width of noise_widths_ps"]),
+    ("noise", "three_widths", "noise_bisect_steps = 3", "noise_bisect_steps = 0", ["noise_bisect_steps is 0"]),
+    ("noise", "three_widths", "noise_bisect_steps = 3", "noise_bisect_steps = 3.0", ["noise_bisect_steps is 3.0"]),
 ])
 def test_bad_settings_fail(cases, tmp_path, mode, case, old, new, words):
     folder = run_folder(cases, mode, case, tmp_path)
@@ -559,62 +596,91 @@ def test_noise_hand_least_heights(cases, configs, tmp_path):
     heights = least_heights(result)
     say(f"least heights {heights}")
     assert heights == {width: (least, least) for width, least in LEAST_HEIGHTS.items()}
-    assert found == {"reader_height_diff_steps": 0, "reader_input_diff_pct": pytest.approx(0, abs=1e-3)}
+    rows = noise_rows(result)
+    for width, shares in NOISE_SHARES.items():
+        assert [rows[(width, f"b{step:02d}")][0] for step in (1, 2, 3)] == shares
+    assert {key: row[2] for key, row in rows.items()} == {key: pytest.approx(key[0], abs=0.01) for key in rows}
+    assert found == {"reader_height_diff_steps": 0, "reader_input_diff_pct": pytest.approx(0, abs=1e-3),
+                     "reader_input_width_diff_ps": pytest.approx(0, abs=0.01)}
 
 
-def test_noise_files_stop_at_the_least_height(cases):
-    folder = cases / "noise" / "three_widths"
-    for width, least in LEAST_HEIGHTS.items():
-        last = len(HEIGHTS) if least is None else HEIGHTS.index(least) + 1
-        expected = [f"noise_{raw_reader.noise_label(width, share)}.raw" for share in HEIGHTS[:last]]
+def test_noise_unreached_width_runs_once(cases, configs, tmp_path):
+    folder = run_folder(cases, "noise", "three_widths", tmp_path)
+    log = (folder / "run.log").read_text()
+    assert "unreached_w020 = 1.000000e+00" in log
+    assert "least_height_w020" not in log
+    assert sorted(path.name for path in folder.glob("noise_w020_*.raw")) == ["noise_w020_full.raw"]
+    for width in NOISE_SHARES:
         found = sorted(path.name for path in folder.glob(f"noise_w{width:03d}_*.raw"))
         say(f"{width} ps: {' '.join(found)}")
-        assert found == expected
+        assert found == [f"noise_w{width:03d}_{run}.raw" for run in ("b01", "b02", "b03", "full")]
+    result, _ = passes("noise", folder, configs["noise"])
+    assert [key for key in noise_rows(result) if key[0] == 20] == [(20, "full")]
+    assert least_heights(result)[20] == (None, None)
 
 
-@pytest.mark.parametrize("name", ["noise_w020_h030.raw", "noise_w020_h100.raw", "noise_w040_h050.raw",
-                                  "noise_w100_h070.raw"])
-def test_noise_missing_height_fails(cases, configs, tmp_path, name):
+@pytest.mark.parametrize("name, words", [
+    ("noise_w020_full.raw", ["cannot read"]),
+    ("noise_w100_full.raw", ["cannot read"]),
+    ("noise_w040_b01.raw", ["missing, though the 40 ps pulse reached n4 at full height"]),
+    ("noise_w100_b03.raw", ["missing, though the 100 ps pulse reached n4 at full height"]),
+])
+def test_noise_missing_run_fails(cases, configs, tmp_path, name, words):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
     (folder / name).unlink()
-    fails("noise", folder, configs["noise"], [name, "missing"])
+    fails("noise", folder, configs["noise"], [name] + words)
 
 
 @pytest.mark.parametrize("source, name, words", [
-    ("noise_w100_h070.raw", "noise_w100_h090.raw", ["reached n4 at a lower height"]),
-    ("noise_w040_h090.raw", "noise_w040_h100.raw", ["reached n4 at a lower height"]),
-    ("noise_w040_h090.raw", "noise_w030_h090.raw", ["no run of the grid"]),
-    ("noise_w040_h090.raw", "noise_w040_h080.raw", ["no run of the grid"]),
+    ("noise_w040_b01.raw", "noise_w020_b01.raw", ["extra, the 20 ps pulse did not reach n4 at full height"]),
+    ("noise_w040_b03.raw", "noise_w040_b04.raw", ["extra, the study plans no run"]),
+    ("noise_w040_b03.raw", "noise_w040_h090.raw", ["extra, the study plans no run"]),
+    ("noise_w100_full.raw", "noise_w060_full.raw", ["extra, the study plans no run"]),
 ])
-def test_noise_extra_file_fails(cases, configs, tmp_path, source, name, words):
+def test_noise_extra_run_fails(cases, configs, tmp_path, source, name, words):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
     shutil.copy(folder / source, folder / name)
-    fails("noise", folder, configs["noise"], [name, "extra"] + words)
+    fails("noise", folder, configs["noise"], [name] + words)
 
 
-@pytest.mark.parametrize("first, last, steps", [
-    ("least_height_w020 = 9.000000e-01\nunreached_w020 = 0.000000e+00", "least_height_w100 = 5.000000e-01", 2),
-    ("least_height_w020 = 1.000000e+00\nunreached_w020 = 0.000000e+00", "least_height_w100 = 3.000000e-01", 2),
-    ("least_height_w020 = 1.000000e+00\nunreached_w020 = 0.000000e+00", "least_height_w100 = 9.000000e-01", 1),
-])
+# The deck's least height of 0.875 put one step and a hair past one step below the reader's
+@pytest.mark.parametrize("printed, steps", [(0.75, 1.0), (0.74, 1.08)])
+def test_height_difference_at_the_one_step_goal(cases, configs, tmp_path, printed, steps):
+    folder = run_folder(cases, "noise", "three_widths", tmp_path)
+    replace_once(folder / "run.log", "least_height_w040 = 8.750000e-01", f"least_height_w040 = {printed:.6e}")
+    result, found = passes("noise", folder, configs["noise"])
+    bound = study_bound("reader_noise_height")
+    say(f"height difference {found['reader_height_diff_steps']} steps against the bound of {bound}")
+    assert least_heights(result)[40] == (printed, 0.875)
+    assert found["reader_height_diff_steps"] == pytest.approx(steps, abs=1e-6)
+    assert (found["reader_height_diff_steps"] <= bound) == (steps == 1.0)
+
+
+# Two steps off at 40 ps and one at 100 ps, then one at 40 ps and two at 100 ps
+@pytest.mark.parametrize("first, last, steps", [(0.625, 0.5, 2), (0.75, 0.375, 2)])
 def test_largest_height_difference_in_either_order(cases, configs, tmp_path, first, last, steps):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
     log = folder / "run.log"
-    replace_once(log, "least_height_w020 = 0.000000e+00\nunreached_w020 = 1.000000e+00", first)
-    replace_once(log, "least_height_w100 = 7.000000e-01", last)
+    replace_once(log, "least_height_w040 = 8.750000e-01", f"least_height_w040 = {first:.6e}")
+    replace_once(log, "least_height_w100 = 6.250000e-01", f"least_height_w100 = {last:.6e}")
     result, found = passes("noise", folder, configs["noise"])
     heights = least_heights(result)
     say(f"least heights {heights}")
-    assert heights[40] == (0.9, 0.9)
-    assert found["reader_height_diff_steps"] == steps
+    assert (heights[40], heights[100]) == ((first, 0.875), (last, 0.625))
+    assert found["reader_height_diff_steps"] == pytest.approx(steps, abs=1e-6)
 
 
-def test_deck_reached_where_raw_did_not(cases, configs, tmp_path):
-    folder = run_folder(cases, "noise", "three_widths", tmp_path)
-    replace_once(folder / "run.log", "least_height_w040 = 9.000000e-01", "least_height_w040 = 7.000000e-01")
+def test_bisection_replay_with_a_misclassed_step(cases, configs, tmp_path):
+    # The deck calls the 100 ps pulse at 0.5 reached and runs 0.25 and 0.375, both kept, so its least height is 0.5.
+    # The reader calls 0.5 kept and plans 0.75 and 0.875, reads the runs at 0.25 and 0.375 as kept, and ends at 1.
+    folder = run_folder(cases, "noise", "deck_misclassed", tmp_path)
     result, found = passes("noise", folder, configs["noise"])
-    assert least_heights(result)[40] == (0.7, 0.9)
-    assert found["reader_height_diff_steps"] == 1
+    rows = noise_rows(result)
+    assert [rows[(100, run)][0] for run in ("b01", "b02", "b03")] == [0.5, 0.75, 0.875]
+    assert [rows[(100, run)][1] for run in ("b01", "b02", "b03")] == [0.9, 0.45, 0.675]
+    assert least_heights(result)[100] == (0.5, 1.0)
+    assert found["reader_height_diff_steps"] == pytest.approx(4, abs=1e-6)
+    assert found["reader_input_diff_pct"] == pytest.approx(100 * 0.5 / 0.75, abs=1e-3)
 
 
 def test_input_ten_percent_short(cases, configs, tmp_path):
@@ -624,22 +690,58 @@ def test_input_ten_percent_short(cases, configs, tmp_path):
     assert least_heights(result) == {width: (least, least) for width, least in LEAST_HEIGHTS.items()}
 
 
+@pytest.mark.parametrize("case, wider, passing", [("input_wide", 1.0, False), ("input_near", 0.4, True)])
+def test_input_width_against_its_bound(cases, configs, tmp_path, case, wider, passing):
+    folder = run_folder(cases, "noise", case, tmp_path)
+    result, found = passes("noise", folder, configs["noise"])
+    bound = study_bound("reader_noise_input_width")
+    say(f"{case}: input width {found['reader_input_width_diff_ps']} ps off against the bound of {bound} ps")
+    assert bound == 0.5
+    assert found["reader_input_width_diff_ps"] == pytest.approx(wider, abs=0.01)
+    assert (found["reader_input_width_diff_ps"] <= bound) == passing
+    assert least_heights(result) == {width: (least, least) for width, least in LEAST_HEIGHTS.items()}
+
+
 @pytest.mark.parametrize("first, last", [(0.98, 1.04), (1.04, 0.98)])
 def test_largest_input_difference_in_either_order(cases, configs, tmp_path, first, last):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
-    edit_vector(folder / "noise_w020_h030.raw", "v(in)", scale(first))
-    edit_vector(folder / "noise_w100_h070.raw", "v(in)", scale(last))
+    edit_vector(folder / "noise_w020_full.raw", "v(in)", scale(first))
+    edit_vector(folder / "noise_w100_b02.raw", "v(in)", scale(last))
     _, found = passes("noise", folder, configs["noise"])
     assert found["reader_input_diff_pct"] == pytest.approx(4, abs=1e-3)
 
 
+# Unequal differences in both orders, on runs made in the test
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_noise_differences_in_either_order(order):
+    study = raw_reader.NoiseStudy([40, 100, 300][::order], 7)
+    runs = [raw_reader.NoiseRun(40, "full", 1.0, 1.8, 1.809, 40.3, 0.0, True),
+            raw_reader.NoiseRun(100, "b01", 0.5, 0.9, 0.909, 100.0, 1.8, False),
+            raw_reader.NoiseRun(300, "b02", 0.25, 0.45, 0.45, 300.7, 1.8, False)][::order]
+    deck = {40: 0.5, 100: 0.25, 300: None}
+    reader = {40: 0.5 + 3 / 128, 100: 0.25 - 1 / 128, 300: None}
+    found = raw_reader.compare_noise(runs, deck, reader, study, progress=say)
+    assert found == {"reader_height_diff_steps": pytest.approx(3), "reader_input_diff_pct": pytest.approx(1),
+                     "reader_input_width_diff_ps": pytest.approx(0.7)}
+
+
 # Damaged noise inputs
 
-@pytest.mark.parametrize("name", ["noise_w020_h100.raw", "noise_w040_h070.raw"])
-def test_noise_unreached_cut_short_fails(cases, configs, tmp_path, name):
+@pytest.mark.parametrize("name, stop", [("noise_w020_full.raw", "0.4200"), ("noise_w040_b02.raw", "0.4400"),
+                                        ("noise_w100_full.raw", "0.5000")])
+def test_noise_cut_short_fails(cases, configs, tmp_path, name, stop):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
     keep_points(folder / name, raw_reader.RawFile.read(folder / name).points - 50)
-    fails("noise", folder, configs["noise"], [name, "short of the planned 0.5000 ns"])
+    fails("noise", folder, configs["noise"], [name, f"short of the planned {stop} ns"])
+
+
+def test_noise_output_not_settled_fails(cases, configs, tmp_path):
+    folder = run_folder(cases, "noise", "three_widths", tmp_path)
+
+    def stay_low(values):
+        values[np.argmax(values < 0.9):] = 0.0
+    edit_vector(folder / "noise_w100_b02.raw", "v(n4)", stay_low)
+    fails("noise", folder, configs["noise"], ["noise_w100_b02.raw", "not settled back"])
 
 
 @pytest.mark.parametrize("name", ["run.sp", "run.log"])
@@ -649,21 +751,26 @@ def test_noise_missing_files_fail(cases, configs, tmp_path, name):
     fails("noise", folder, configs["noise"], [name, "cannot read"])
 
 
-def test_noise_truncated_raw_fails(cases, configs, tmp_path):
+@pytest.mark.parametrize("name", ["noise_w020_full.raw", "noise_w040_b02.raw"])
+def test_noise_truncated_raw_fails(cases, configs, tmp_path, name):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
-    path = folder / "noise_w040_h050.raw"
+    path = folder / name
     path.write_bytes(path.read_bytes()[:-8])
-    fails("noise", folder, configs["noise"], ["noise_w040_h050.raw", "truncated"])
+    fails("noise", folder, configs["noise"], [name, "truncated"])
+
+
+def test_noise_garbled_header_fails(cases, configs, tmp_path):
+    folder = run_folder(cases, "noise", "three_widths", tmp_path)
+    path = folder / "noise_w100_b01.raw"
+    replace_binary_header(path, b"No. Points: ", b"No. Pts: ")
+    fails("noise", folder, configs["noise"], ["noise_w100_b01.raw", "unknown header field"])
 
 
 @pytest.mark.parametrize("old, new", [("\tv(n0)\tvoltage", "\tv(nx)\tvoltage"), ("\tv(in)\tvoltage", "\tv(ix)\tvoltage")])
 def test_noise_missing_vector_fails(cases, configs, tmp_path, old, new):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
-    path = folder / "noise_w100_h050.raw"
-    header, data = path.read_bytes().split(b"Binary:\n", 1)
-    assert header.count(old.encode()) == 1
-    path.write_bytes(header.replace(old.encode(), new.encode()) + b"Binary:\n" + data)
-    fails("noise", folder, configs["noise"], ["noise_w100_h050.raw", "no vector"])
+    replace_binary_header(folder / "noise_w100_b01.raw", old.encode(), new.encode())
+    fails("noise", folder, configs["noise"], ["noise_w100_b01.raw", "no vector"])
 
 
 def test_noise_start_level_fails(cases, configs, tmp_path):
@@ -671,19 +778,33 @@ def test_noise_start_level_fails(cases, configs, tmp_path):
 
     def start_low(values):
         values[0] = 0.1
-    edit_vector(folder / "noise_w040_h030.raw", "v(n4)", start_low)
-    fails("noise", folder, configs["noise"], ["noise_w040_h030.raw", "v(n4) starts at 0.1000 V"])
+    edit_vector(folder / "noise_w040_full.raw", "v(n4)", start_low)
+    fails("noise", folder, configs["noise"], ["noise_w040_full.raw", "v(n4) starts at 0.1000 V"])
+
+
+def test_noise_input_without_pulse_fails(cases, configs, tmp_path):
+    folder = run_folder(cases, "noise", "three_widths", tmp_path)
+
+    def flat(values):
+        values[:] = 0.0
+    edit_vector(folder / "noise_w020_full.raw", "v(in)", flat)
+    fails("noise", folder, configs["noise"], ["noise_w020_full.raw", "v(in) holds no pulse"])
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("least_height_w040 = 9.000000e-01\n", "", ["least_height_w040 printed 0 times"]),
+    ("least_height_w040 = 8.750000e-01\n", "", ["least_height_w040 printed 0 times"]),
     ("unreached_w100 = 0.000000e+00\n", "", ["unreached_w100 printed 0 times"]),
-    ("least_height_w040 = 9.000000e-01", "least_height_w040 = 8.000000e-01", ["0.8, no height of the grid"]),
-    ("least_height_w040 = 9.000000e-01", "least_height_w040 = 0.000000e+00", ["0, no height of the grid"]),
-    ("least_height_w020 = 0.000000e+00", "least_height_w020 = 5.000000e-01",
-     ["unreached_w020 is 1 but least_height_w020 is 0.5"]),
+    ("unreached_w020 = 1.000000e+00\n", "", ["unreached_w020 printed 0 times"]),
+    ("least_height_w040 = 8.750000e-01", "least_height_w040 = 0.000000e+00",
+     ["least_height_w040 is 0, not a share of the supply above 0"]),
+    ("least_height_w040 = 8.750000e-01", "least_height_w040 = 1.250000e+00",
+     ["least_height_w040 is 1.25, not a share of the supply above 0"]),
+    ("unreached_w020 = 1.000000e+00", "unreached_w020 = 1.000000e+00\nleast_height_w020 = 0.000000e+00",
+     ["unreached_w020 is 1 but least_height_w020 is printed"]),
     ("unreached_w100 = 0.000000e+00", "unreached_w100 = 2.000000e+00", ["unreached_w100 is 2, neither 0 nor 1"]),
-    ("least_height_w100 = 7.000000e-01", "least_height_w100 = 0.7.0", ["cannot read least_height_w100"]),
+    ("least_height_w100 = 6.250000e-01", "least_height_w100 = 0.6.25", ["cannot read least_height_w100"]),
+    ("least_height_w100 = 6.250000e-01", "least_height_w100 = 6.250000e-01\nleast_height_w100 = 6.250000e-01",
+     ["least_height_w100 printed 2 times"]),
 ])
 def test_noise_damaged_log_fails(cases, configs, tmp_path, old, new, words):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
@@ -692,13 +813,34 @@ def test_noise_damaged_log_fails(cases, configs, tmp_path, old, new, words):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("  write noise_w040_h070.raw v(in) v(n0) v(n4) v(vpwr)\n", "", ["no write of noise_w040_h070.raw"]),
-    ("  write noise_w100_h100.raw", "  write noise_w100_h110.raw", ["no write of noise_w100_h100.raw"]),
-    ("  write noise_w100_h100.raw v(in) v(n0) v(n4) v(vpwr)\n",
-     "  write noise_w100_h100.raw v(in) v(n0) v(n4) v(vpwr)\n  write noise_w100_h110.raw v(in)\n",
-     ["noise_w100_h110.raw", "plans no run"]),
+    ("least_height_w040 = 8.750000e-01\nunreached_w040 = 0.000000e+00", "unreached_w040 = 1.000000e+00",
+     ["noise_w040_full.raw", "below half the supply", "calls the 40 ps pulse unreached"]),
+    ("unreached_w020 = 1.000000e+00", "least_height_w020 = 5.000000e-01\nunreached_w020 = 0.000000e+00",
+     ["noise_w020_full.raw", "above half the supply", "calls the 20 ps pulse reached"]),
+])
+def test_noise_full_height_classed_differently_fails(cases, configs, tmp_path, old, new, words):
+    folder = run_folder(cases, "noise", "three_widths", tmp_path)
+    replace_once(folder / "run.log", old, new)
+    fails("noise", folder, configs["noise"], words)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("  write noise_w040_b02.raw v(in) v(n0) v(n4) v(vpwr)\n", "", ["no write of noise_w040_b02.raw"]),
+    ("write noise_w020_full.raw", "write noise_w020_half.raw", ["no write of noise_w020_full.raw"]),
+    ("  write noise_w100_b03.raw v(in) v(n0) v(n4) v(vpwr)\n",
+     "  write noise_w100_b03.raw v(in) v(n0) v(n4) v(vpwr)\n  write noise_w100_b04.raw v(in)\n",
+     ["noise_w100_b04.raw", "plans no run"]),
 ])
 def test_noise_unpaired_plan_fails(cases, configs, tmp_path, old, new, words):
     folder = run_folder(cases, "noise", "three_widths", tmp_path)
     replace_once(folder / "run.sp", old, new)
     fails("noise", folder, configs["noise"], ["run.sp"] + words)
+
+
+def test_noise_runs_out_of_order_fail(cases, configs, tmp_path):
+    folder = run_folder(cases, "noise", "three_widths", tmp_path)
+    deck = folder / "run.sp"
+    replace_once(deck, "write noise_w040_b01.raw", "write noise_w040_b02.raw.held")
+    replace_once(deck, "write noise_w040_b02.raw ", "write noise_w040_b01.raw ")
+    replace_once(deck, "write noise_w040_b02.raw.held", "write noise_w040_b02.raw")
+    fails("noise", folder, configs["noise"], ["run.sp", "out of the study's order"])

@@ -1,4 +1,4 @@
-* set_noise: the three widths with the 40 ps pulse at 0.5 of the supply sent 10 % short
+* set_noise: the three widths with the first step of the 40 ps pulse sent 10 % short
 
 .param vdd=1.8
 
@@ -7,7 +7,8 @@ Vpwr vpwr 0 DC {vdd}
 Vin in 0 PULSE(0 0 0.1n 5p 5p 5p 10n)
 
 * n0 inverts the input, and n4 falls where the input through a 40 ps RC passes half the supply:
-* the 20 ps pulse reaches n4 at no height, the 40 ps one from 0.9 and the 100 ps one from 0.7
+* the 20 ps pulse does not reach n4 at full height, the 40 ps one reaches it from about 0.79 of the
+* supply and the 100 ps one from about 0.55, so three steps from 0 to 1 end on 0.875 and 0.625
 Bn0 n0 0 V = {vdd} - v(in)
 Rfilter in filtered 1k
 Cfilter filtered 0 40f
@@ -17,195 +18,174 @@ Bn4 n4 0 V = {vdd} / 2 * (1 - tanh((v(filtered) - {vdd} / 2) / 0.02))
 op
 let supply = v(vpwr)
 set supply = "$&supply"
-* 20 ps wide at half height
-set found = 0
-if $found = 0
-  let height_w020_h030 = 0.3 * $supply
-  alter @vin[pulse] = [ 0 $&height_w020_h030 0.1n 5p 5p 15p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w020_h030.raw v(in) v(n0) v(n4) v(vpwr)
+* 20 ps at full height, which does not reach n4, so no step runs
+let height_w020_full = $supply
+alter @vin[pulse] = [ 0 $&height_w020_full 0.1n 5p 5p 15p 10n ]
+tran 1p 420p 0 1p
+write noise_w020_full.raw v(in) v(n0) v(n4) v(vpwr)
+let half = v(vpwr)[0] / 2
+meas tran least_w020_full min v(n4)
+if least_w020_full < half
+  set low = 0
+  set high = 1
+  let share_w020_b01 = ($low + $high) / 2
+  set middle = "$&share_w020_b01"
+  let height_w020_b01 = share_w020_b01 * $supply
+  alter @vin[pulse] = [ 0 $&height_w020_b01 0.1n 5p 5p 15p 10n ]
+  tran 1p 420p 0 1p
+  write noise_w020_b01.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w020_h030 min v(n4)
-  if least_w020_h030 < half
-    set found = 0.3
+  meas tran least_w020_b01 min v(n4)
+  if least_w020_b01 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w020_h050 = 0.5 * $supply
-  alter @vin[pulse] = [ 0 $&height_w020_h050 0.1n 5p 5p 15p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w020_h050.raw v(in) v(n0) v(n4) v(vpwr)
+  let share_w020_b02 = ($low + $high) / 2
+  set middle = "$&share_w020_b02"
+  let height_w020_b02 = share_w020_b02 * $supply
+  alter @vin[pulse] = [ 0 $&height_w020_b02 0.1n 5p 5p 15p 10n ]
+  tran 1p 420p 0 1p
+  write noise_w020_b02.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w020_h050 min v(n4)
-  if least_w020_h050 < half
-    set found = 0.5
+  meas tran least_w020_b02 min v(n4)
+  if least_w020_b02 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w020_h070 = 0.7 * $supply
-  alter @vin[pulse] = [ 0 $&height_w020_h070 0.1n 5p 5p 15p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w020_h070.raw v(in) v(n0) v(n4) v(vpwr)
+  let share_w020_b03 = ($low + $high) / 2
+  set middle = "$&share_w020_b03"
+  let height_w020_b03 = share_w020_b03 * $supply
+  alter @vin[pulse] = [ 0 $&height_w020_b03 0.1n 5p 5p 15p 10n ]
+  tran 1p 420p 0 1p
+  write noise_w020_b03.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w020_h070 min v(n4)
-  if least_w020_h070 < half
-    set found = 0.7
+  meas tran least_w020_b03 min v(n4)
+  if least_w020_b03 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w020_h090 = 0.9 * $supply
-  alter @vin[pulse] = [ 0 $&height_w020_h090 0.1n 5p 5p 15p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w020_h090.raw v(in) v(n0) v(n4) v(vpwr)
-  let half = v(vpwr)[0] / 2
-  meas tran least_w020_h090 min v(n4)
-  if least_w020_h090 < half
-    set found = 0.9
-  end
-end
-if $found = 0
-  let height_w020_h100 = 1 * $supply
-  alter @vin[pulse] = [ 0 $&height_w020_h100 0.1n 5p 5p 15p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w020_h100.raw v(in) v(n0) v(n4) v(vpwr)
-  let half = v(vpwr)[0] / 2
-  meas tran least_w020_h100 min v(n4)
-  if least_w020_h100 < half
-    set found = 1
-  end
-end
-let least_height_w020 = $found
-let unreached_w020 = 0
-if $found = 0
+  let least_height_w020 = $high
+  let unreached_w020 = 0
+  print least_height_w020 unreached_w020
+else
   let unreached_w020 = 1
+  print unreached_w020
 end
-print least_height_w020 unreached_w020
-* 40 ps wide at half height
-set found = 0
-if $found = 0
-  let height_w040_h030 = 0.3 * $supply
-  alter @vin[pulse] = [ 0 $&height_w040_h030 0.1n 5p 5p 35p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w040_h030.raw v(in) v(n0) v(n4) v(vpwr)
-  let half = v(vpwr)[0] / 2
-  meas tran least_w040_h030 min v(n4)
-  if least_w040_h030 < half
-    set found = 0.3
-  end
-end
+* 40 ps at full height, then 0.5, 0.75 and 0.875
+let height_w040_full = $supply
+alter @vin[pulse] = [ 0 $&height_w040_full 0.1n 5p 5p 35p 10n ]
+tran 1p 440p 0 1p
+write noise_w040_full.raw v(in) v(n0) v(n4) v(vpwr)
+let half = v(vpwr)[0] / 2
+meas tran least_w040_full min v(n4)
+if least_w040_full < half
+  set low = 0
+  set high = 1
+  let share_w040_b01 = ($low + $high) / 2
+  set middle = "$&share_w040_b01"
 * 0.5 of the supply planned, 0.45 sent
-if $found = 0
-  let height_w040_h050 = 0.45 * $supply
-  alter @vin[pulse] = [ 0 $&height_w040_h050 0.1n 5p 5p 35p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w040_h050.raw v(in) v(n0) v(n4) v(vpwr)
+  let height_w040_b01 = 0.9 * share_w040_b01 * $supply
+  alter @vin[pulse] = [ 0 $&height_w040_b01 0.1n 5p 5p 35p 10n ]
+  tran 1p 440p 0 1p
+  write noise_w040_b01.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w040_h050 min v(n4)
-  if least_w040_h050 < half
-    set found = 0.5
+  meas tran least_w040_b01 min v(n4)
+  if least_w040_b01 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w040_h070 = 0.7 * $supply
-  alter @vin[pulse] = [ 0 $&height_w040_h070 0.1n 5p 5p 35p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w040_h070.raw v(in) v(n0) v(n4) v(vpwr)
+  let share_w040_b02 = ($low + $high) / 2
+  set middle = "$&share_w040_b02"
+  let height_w040_b02 = share_w040_b02 * $supply
+  alter @vin[pulse] = [ 0 $&height_w040_b02 0.1n 5p 5p 35p 10n ]
+  tran 1p 440p 0 1p
+  write noise_w040_b02.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w040_h070 min v(n4)
-  if least_w040_h070 < half
-    set found = 0.7
+  meas tran least_w040_b02 min v(n4)
+  if least_w040_b02 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w040_h090 = 0.9 * $supply
-  alter @vin[pulse] = [ 0 $&height_w040_h090 0.1n 5p 5p 35p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w040_h090.raw v(in) v(n0) v(n4) v(vpwr)
+  let share_w040_b03 = ($low + $high) / 2
+  set middle = "$&share_w040_b03"
+  let height_w040_b03 = share_w040_b03 * $supply
+  alter @vin[pulse] = [ 0 $&height_w040_b03 0.1n 5p 5p 35p 10n ]
+  tran 1p 440p 0 1p
+  write noise_w040_b03.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w040_h090 min v(n4)
-  if least_w040_h090 < half
-    set found = 0.9
+  meas tran least_w040_b03 min v(n4)
+  if least_w040_b03 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w040_h100 = 1 * $supply
-  alter @vin[pulse] = [ 0 $&height_w040_h100 0.1n 5p 5p 35p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w040_h100.raw v(in) v(n0) v(n4) v(vpwr)
-  let half = v(vpwr)[0] / 2
-  meas tran least_w040_h100 min v(n4)
-  if least_w040_h100 < half
-    set found = 1
-  end
-end
-let least_height_w040 = $found
-let unreached_w040 = 0
-if $found = 0
+  let least_height_w040 = $high
+  let unreached_w040 = 0
+  print least_height_w040 unreached_w040
+else
   let unreached_w040 = 1
+  print unreached_w040
 end
-print least_height_w040 unreached_w040
-* 100 ps wide at half height
-set found = 0
-if $found = 0
-  let height_w100_h030 = 0.3 * $supply
-  alter @vin[pulse] = [ 0 $&height_w100_h030 0.1n 5p 5p 95p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w100_h030.raw v(in) v(n0) v(n4) v(vpwr)
+* 100 ps at full height, then 0.5, 0.75 and 0.625
+let height_w100_full = $supply
+alter @vin[pulse] = [ 0 $&height_w100_full 0.1n 5p 5p 95p 10n ]
+tran 1p 500p 0 1p
+write noise_w100_full.raw v(in) v(n0) v(n4) v(vpwr)
+let half = v(vpwr)[0] / 2
+meas tran least_w100_full min v(n4)
+if least_w100_full < half
+  set low = 0
+  set high = 1
+  let share_w100_b01 = ($low + $high) / 2
+  set middle = "$&share_w100_b01"
+  let height_w100_b01 = share_w100_b01 * $supply
+  alter @vin[pulse] = [ 0 $&height_w100_b01 0.1n 5p 5p 95p 10n ]
+  tran 1p 500p 0 1p
+  write noise_w100_b01.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w100_h030 min v(n4)
-  if least_w100_h030 < half
-    set found = 0.3
+  meas tran least_w100_b01 min v(n4)
+  if least_w100_b01 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w100_h050 = 0.5 * $supply
-  alter @vin[pulse] = [ 0 $&height_w100_h050 0.1n 5p 5p 95p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w100_h050.raw v(in) v(n0) v(n4) v(vpwr)
+  let share_w100_b02 = ($low + $high) / 2
+  set middle = "$&share_w100_b02"
+  let height_w100_b02 = share_w100_b02 * $supply
+  alter @vin[pulse] = [ 0 $&height_w100_b02 0.1n 5p 5p 95p 10n ]
+  tran 1p 500p 0 1p
+  write noise_w100_b02.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w100_h050 min v(n4)
-  if least_w100_h050 < half
-    set found = 0.5
+  meas tran least_w100_b02 min v(n4)
+  if least_w100_b02 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w100_h070 = 0.7 * $supply
-  alter @vin[pulse] = [ 0 $&height_w100_h070 0.1n 5p 5p 95p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w100_h070.raw v(in) v(n0) v(n4) v(vpwr)
+  let share_w100_b03 = ($low + $high) / 2
+  set middle = "$&share_w100_b03"
+  let height_w100_b03 = share_w100_b03 * $supply
+  alter @vin[pulse] = [ 0 $&height_w100_b03 0.1n 5p 5p 95p 10n ]
+  tran 1p 500p 0 1p
+  write noise_w100_b03.raw v(in) v(n0) v(n4) v(vpwr)
   let half = v(vpwr)[0] / 2
-  meas tran least_w100_h070 min v(n4)
-  if least_w100_h070 < half
-    set found = 0.7
+  meas tran least_w100_b03 min v(n4)
+  if least_w100_b03 < half
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-end
-if $found = 0
-  let height_w100_h090 = 0.9 * $supply
-  alter @vin[pulse] = [ 0 $&height_w100_h090 0.1n 5p 5p 95p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w100_h090.raw v(in) v(n0) v(n4) v(vpwr)
-  let half = v(vpwr)[0] / 2
-  meas tran least_w100_h090 min v(n4)
-  if least_w100_h090 < half
-    set found = 0.9
-  end
-end
-if $found = 0
-  let height_w100_h100 = 1 * $supply
-  alter @vin[pulse] = [ 0 $&height_w100_h100 0.1n 5p 5p 95p 10n ]
-  tran 1p 0.5n 0 1p
-  write noise_w100_h100.raw v(in) v(n0) v(n4) v(vpwr)
-  let half = v(vpwr)[0] / 2
-  meas tran least_w100_h100 min v(n4)
-  if least_w100_h100 < half
-    set found = 1
-  end
-end
-let least_height_w100 = $found
-let unreached_w100 = 0
-if $found = 0
+  let least_height_w100 = $high
+  let unreached_w100 = 0
+  print least_height_w100 unreached_w100
+else
   let unreached_w100 = 1
+  print unreached_w100
 end
-print least_height_w100 unreached_w100
 .endc
 .end

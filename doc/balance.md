@@ -25,33 +25,39 @@ data reach the planned stop time and the log holds no aborted analysis. A trunca
 missing vector or a short run fails the bench. `signoff` bounds the differences with `[[goal]]`s: 1 ps for
 delays and widths, 0.1 percentage point for the mismatch, and none for the masked flag.
 
-You run the bench alone with `signoff sim signoff/zora.toml set_chain`. The figures below are from the
-whole `signoff run signoff/zora.toml` of 2026-12-20 09:47 (SIGNOFF PASS), in
-`build/signoff/zora/spec/set_chain/`.
+Both transients take a 3 ps largest step, because the input's corners are breakpoints and the figures
+hold. You run the bench alone with `signoff sim signoff/zora.toml set_chain`. The figures below are from
+`taskset -c N signoff sim signoff/zora.toml set_chain --corner C` on 2026-12-20, with the 1 ps step of
+the previous deck (22:34 at tt, 22:27 at ss) and with the 3 ps step (22:34 at both corners).
 
-| Stage | tpLH tt (ps) | tpHL tt (ps) | mismatch tt (%) | tpLH ss (ps) | tpHL ss (ps) | mismatch ss (%) |
-|---|---:|---:|---:|---:|---:|---:|
-| 1 | 79.59 | 80.73 | 1.42 | 111.98 | 119.75 | 6.71 |
-| 2 | 81.06 | 81.42 | 0.44 | 113.51 | 122.07 | 7.27 |
-| 3 | 81.13 | 81.45 | 0.39 | 113.63 | 122.15 | 7.22 |
-| 4 | 81.16 | 81.53 | 0.45 | 113.45 | 122.18 | 7.41 |
+| Stage | tpLH tt, 1 / 3 ps step (ps) | tpHL tt (ps) | tpLH ss (ps) | tpHL ss (ps) |
+|---|---:|---:|---:|---:|
+| 1 | 79.593 / 79.597 | 80.730 / 80.715 | 111.975 / 111.971 | 119.751 / 119.746 |
+| 2 | 81.060 / 81.076 | 81.415 / 81.418 | 113.512 / 113.507 | 122.070 / 122.069 |
+| 3 | 81.132 / 81.144 | 81.450 / 81.451 | 113.631 / 113.629 | 122.146 / 122.155 |
+| 4 | 81.163 / 81.184 | 81.531 / 81.551 | 113.450 / 113.455 | 122.177 / 122.276 |
+
+| Figure | tt, 1 / 3 ps step | ss, 1 / 3 ps step |
+|---|---:|---:|
+| `mismatch_pct` | 1.419 / 1.394 (stage 1) | 7.408 / 7.484 (stage 4) |
+| 200 ps pulse at n4 | 187.683 / 187.681 ps | masked / masked |
+
+The largest change is 0.10 ps in a delay and 0.077 percentage point in the mismatch (ss), within the
+reader's bounds of 1 ps and 0.1 point. A 5 ps step moved the mismatch at tt by 0.105 point, so it was not
+taken. The bench's ngspice time fell from 16.7 to 5.4 s at tt and from 17.8 to 7.4 s at ss (`doc/study.md`).
+
+With the 3 ps step the rows read as follows.
 
 | Row | Limit | tt | ss |
 |---|---|---:|---:|
-| `chain_mismatch_tt` | 5% at tt | 1.42% (stage 1) | |
-| `chain_mismatch` | 15% | 1.42% | 7.41% (stage 4) |
-| `chain_mismatch_goal` (stretch) | 10% | 1.42% | 7.41% |
+| `chain_mismatch_tt` | 5% at tt | 1.39% (stage 1) | |
+| `chain_mismatch` | 15% | 1.39% | 7.48% (stage 4) |
+| `chain_mismatch_goal` (stretch) | 10% | 1.39% | 7.48% |
 
 Stage 1 is the worst at tt because its input comes from the lightly loaded driver and so has a faster
-edge than the other stages see.
-
-| 200 ps pulse | tt | ss |
-|---|---:|---:|
-| Width at n4 (ps) | 187.68 | 0, masked |
-| Distortion (ps) | -12.32 | |
-
-At ss the pulse still takes n1 to 1.21 V, but n2 falls only to 1.01 V, short of the 0.80 V half supply, so
-the pulse dies at n2. The raw reader agreed with every deck figure of that run to 0.0001 (its four
+edge than the other stages see. The 200 ps pulse leaves n4 with a distortion of -12.32 ps at tt. At ss the
+pulse still takes n1 to 1.21 V, but n2 falls only to 1.01 V, short of the 0.80 V half supply, so the pulse
+dies at n2. The raw reader agreed with every deck figure of both 3 ps runs to 0.0001 (its four
 `reader_chain_*` rows).
 
 ## Balance check

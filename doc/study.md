@@ -9,7 +9,7 @@ itself.
 | Bench | Deck | What it prints |
 |---|---|---|
 | `set_strike_nK_S` (K = 1 to 4, S = 0, 1) | `study/set_strike_nK_S.sp` | the output width at n4 after each charge of the specification (10 to 150 fC), the critical charge, and the width at 1.25, 1.5, 2 and 3 times it |
-| `set_noise` | `study/set_noise.sp` | for each pulse width of the specification, the least height that reaches n4, or an unreached flag |
+| `set_noise` | `study/set_noise.sp` | for each pulse width, the least height that reaches n4, or an unreached flag |
 
 `study/decks.tcl` writes the nine decks and their rows and goals in `signoff/study.toml`, which
 `signoff/zora.toml` includes. The files are committed, and `tests/study.test` fails when they differ from
@@ -47,11 +47,33 @@ and prints four figures, which `[[goal]]`s bound for every bench.
 
 ## Noise bench
 
-The chain input rests at 0 and takes one pulse a run, 5 ps edges and the width measured at half height.
-The heights are shares of the corner's supply (0.2 to 1.0), so a pulse never rises above it. For each width
-the deck steps up the heights and stops at the first that takes n4 below half the supply. The reader checks
-the same walk from the raw files, gives the difference of the least heights in grid steps (bound 1) and
-holds every pulse's height at the input against the share asked for (bound 1%).
+The chain input rests at 0 and takes one pulse a run, with 5 ps edges, the width measured at half height
+and the height a share of the corner's supply. The widths are those of the specification (10 to 300 ps)
+and the wider ones of `noise_wide_widths_ps` in `signoff/zora.toml` (400, 600 and 1000 ps), which show the
+knee of the curve and its long-pulse limit. Each width is run first at the full supply. Where n4 stays above
+half the supply, the width costs that one run and prints `unreached_wNNN = 1` and no least height.
+Otherwise the least height is bisected from 0 to 1 of the supply in `noise_bisect_steps` steps (7, so
+1/128 of the supply), and the deck prints the top of the final bracket as `least_height_wNNN`.
+
+A run starts its pulse at 100 ps and stops 800 ps after the pulse ends. On the 1000 ps pulse at ss, n4
+was back within 0.1% of the supply 765 ps after the input fell (run of 22:39 below). The largest step is
+10 ps, against 1 ps for the strike benches (see Results).
+
+`signoff` leaves a row unmeasured at every corner when one corner prints no figure for it, and a goal on
+such a row fails. Each width therefore has an unreached row (`noise_wNNN_unreached`), which every corner
+prints, and a least height row for each corner alone (`noise_wNNN_tt`, `noise_wNNN_ss`). At a corner where
+the width is unreached, its height row is reported as not measured, which gates nothing. Note that
+`signoff sim --corner tt` judges the ss rows at tt as well, so `study/plot.tcl` refuses its `values.csv`.
+
+The reader replays each walk from the raw files with its own classes (reached where v(n4) falls below half
+the supply). It fails on a missing, extra or garbled run, on a full-height class that differs from the
+deck's flag, and on an n4 that has not come back within 5% of the supply by the stop.
+
+| Reader figure | Bound |
+|---|---|
+| `reader_height_diff_steps`, largest least height difference | 1 bisection step |
+| `reader_input_diff_pct`, pulse height at the input against the share asked for | 1% |
+| `reader_input_width_diff_ps`, pulse width at half its own height at the input against the width asked for | 0.5 ps |
 
 ## Running
 
@@ -64,9 +86,9 @@ You run one bench with `signoff sim signoff/zora.toml set_strike_n2_0`.
 
 ## Results
 
-The figures are from the `make study` run that started at 2026-12-20 10:41 on 8 cores. Every reader figure
-of that run met its bound. The largest were 0.0001 ps for a width, 0.0028 steps for a critical charge,
-0.0083% for a charge and 0 for the masked classes and the noise heights.
+The strike figures are from the `make study` run that started at 2026-12-20 10:41 on 8 cores. Every
+reader figure of that run met its bound. The largest were 0.0001 ps for a width, 0.0028 steps for a
+critical charge, 0.0083% for a charge and 0 for the masked classes.
 
 Critical charge (fC):
 
@@ -108,12 +130,21 @@ Output width (ps) past the critical charge:
 At the same multiple of its critical charge and the same input, a strike on n1, n2 or n3 leaves a pulse at
 n4 that is 1.3 to 4.0 times as wide as a strike on n4 itself.
 
-Least height of an input pulse that reaches n4, as a share of the supply:
+Least height of an input pulse that reaches n4, as a share of the supply. The 10 ps rows are from
+`signoff sim signoff/zora.toml set_noise --corner tt` (and `--corner ss`) of 2026-12-20 22:39, the 1 ps
+rows from the same command at 22:31 on the deck written with `noise_step_ps` set to 1. The grid of the
+first build, 0.2 to 1.0 in steps of 0.1, gave 0.9 at 200 ps and 0.7 at 300 ps at tt and 0.9 at 300 ps at
+ss, so the new heights fall inside its brackets. From 10 to 150 ps no pulse reaches n4 at either corner.
 
-| Width (ps) | 10 | 20 | 30 | 40 | 60 | 80 | 100 | 150 | 200 | 300 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | unreached | unreached | unreached | unreached | unreached | unreached | unreached | unreached | 0.9 | 0.7 |
-| ss | unreached | unreached | unreached | unreached | unreached | unreached | unreached | unreached | unreached | 0.9 |
+| Width (ps) | 200 | 300 | 400 | 600 | 1000 |
+|---|---:|---:|---:|---:|---:|
+| tt, 10 ps step | 0.867 | 0.688 | 0.617 | 0.562 | 0.531 |
+| tt, 1 ps step | 0.867 | 0.688 | 0.617 | 0.562 | 0.531 |
+| ss, 10 ps step | unreached | 0.891 | 0.758 | 0.656 | 0.594 |
+| ss, 1 ps step | unreached | 0.891 | 0.758 | 0.656 | 0.594 |
+
+Between the two steps the least of v(n4) moved by at most 8.9 mV over the 48 runs at tt and 3.9 mV over
+the 41 at ss, and no run changed its class.
 
 ## Hand check
 
@@ -121,8 +152,8 @@ Least height of an input pulse that reaches n4, as a share of the supply:
 `set_strike_n2_1` (a low node), sets 100 fC and drives a plain 1 pF capacitor with no device. In its run of
 2026-12-20 10:50 the capacitor moved by -0.09997 V and +0.09997 V, against Q / C = 0.1 V, so a factor of
 2 in the normalisation or a current in the wrong sense fails the test. The reader's `reader_input_diff_pct`
-holds every noise pulse's height at the chain input against the share asked for, and was 0.0000% at both
-corners.
+holds every noise pulse's height at the chain input against the share asked for. In the run of 22:39 it
+was 0.0005% at tt and 0% at ss, and every input width matched within 0.0001 ps.
 
 ## Run time
 
@@ -131,15 +162,27 @@ corners.
 | `make study`, 2026-12-20 10:41 | 8 | 278 s |
 | `taskset -c 0,1 make study`, 2026-12-20 10:46 | 2 | 814 s |
 
-Each strike bench takes about 85 s a corner and `set_noise` about 3 minutes, most of it in the 8 widths
-that no height reaches. The CPU time was 31.4 minutes on 8 cores and 26.1 minutes on 2. The 2-core time is
-over the 8 minutes that the plan allows the study, and the miss stands in `signoff/pending` as
-`brief:study:two_cores` with these figures.
+Each strike bench takes about 85 s a corner. Those two runs used the grid noise bench and the 1 ps chain
+step. The table below holds the ngspice time (from the start of `run.log` to its last line) of
+`taskset -c N signoff sim signoff/zora.toml BENCH --corner C`, three benches at a time on cores 2, 3 and 4,
+before the change on 2026-12-20 22:26 to 22:34 and after it at 22:39.
+
+| Bench | Corner | Runs before | Runs after | Before (s) | After (s) |
+|---|---|---:|---:|---:|---:|
+| `set_noise` | tt | 86 | 48 | 167.6 | 12.7 |
+| `set_noise` | ss | 89 | 41 | 154.3 | 12.4 |
+| `set_chain` | tt | 2 | 2 | 16.7 | 5.4 |
+| `set_chain` | ss | 2 | 2 | 17.8 | 7.4 |
+
+The two benches take 38 core-seconds instead of 356. On two cores, the spec check of
+`taskset -c 2,3 signoff run signoff/zora.toml --only spec,goals`, run in copies of the tree, took 603 s at
+5d14cc8 (2026-12-20 22:57) and 466 s with the new noise bench and steps (22:45). The 2-core miss stands in
+`signoff/pending` as `brief:study:two_cores`.
 
 ## Tests
 
 | File | Holds |
 |---|---|
-| `tests/study.test` | the decks to the chain keys of the specification and to their writer, the struck drain by node level (both levels, both states), the charges, bisection count and multiples of every strike deck, the noise heights as shares, a configuration without the study settings (fails), and the hand check above |
-| `tests/xcheck/test_raw_reader_study.py` | a masked strike with complete data (masked), cut short and with an aborted log (both fail), a bisection that the deck classed differently, a doubled charge, largest and least figures with unequal values in both orders, noise runs with a height file missing or extra (both fail), a pulse 10% short, and missing and garbled raw files, logs, decks and settings |
-| `tests/plot.test` | the plots and tables from complete, split, garbled and incomplete `values.csv` files, and a missing or failing gnuplot |
+| `tests/study.test` | the decks to the chain keys of the specification and to their writer (a changed or missing deck or row file is stale), the struck drain by node level (both levels, both states), the charges, bisection count and multiples of every strike deck, the noise walk of every width (full height first, seven steps, the pulse width, stop and step), the noise rows and reader bounds, the noise widths and bad noise settings (fail), a configuration without the study settings (fails), and the hand check above |
+| `tests/xcheck/test_raw_reader_study.py` | a masked strike with complete data (masked), cut short and with an aborted log (both fail), a bisection that the deck classed differently, a doubled charge, largest and least figures with unequal values in both orders, a width unreached at full height (one run, its flag, no height), a least height exactly one step off and just past it, a noise bisection that the deck classed differently, an input pulse 1 ps and 0.4 ps wider than asked and 10% short, noise runs missing, extra, out of order, cut short or not settled (all fail), a full-height class that differs from the deck's flag (fails), and missing and garbled raw files, logs, decks and settings |
+| `tests/plot.test` | the plots and tables from complete, split, garbled and incomplete `values.csv` files (unreached widths listed apart from the curve, a least height beside an unreached flag or at the other corner's row, a missing height or flag, all failing), and a missing or failing gnuplot |
