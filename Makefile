@@ -156,10 +156,11 @@ study-plot:
 		puts "study: the spec check of signoff run took [dict get [json::json2dict [read $$channel]] checks spec seconds] s"' | tclsh
 	tclsh study/plot.tcl -out build/study build/signoff/zora/spec/values.csv
 
-# Aperture window of the kit flip-flops and EQ 2 over the strike widths of signoff run
+# Aperture window of the kit flip-flops, measured in full: rewrites doc/aperture.md with its stamp and results
 aperture: signoff
-	@$(MAKE) --no-print-directory aperture-run
+	tclsh study/aperture.tcl -measure -values build/signoff/zora/spec/values.csv
 
+# The chain's check of the committed aperture report: its stamp, one flip-flop again, EQ 2 over fresh widths
 aperture-run:
 	tclsh study/aperture.tcl -values build/signoff/zora/spec/values.csv
 

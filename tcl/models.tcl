@@ -68,21 +68,28 @@ proc models::include {corner netlists {folder ""} {library ""}} {
             lappend lines $text
             continue
         }
-        set needed [expr {![llength $names]}]
-        foreach device $devices {
-            if {$device in $names} {
-                set needed 1
-                break
-            }
-        }
-        if {$needed} {
+        if {![llength $names]} {
             lappend lines ".include \"$text\""
+            continue
+        }
+        set called [lmap device $devices {expr {$device in $names ? $device : [continue]}}]
+        if {![llength $called]} {
+            continue
+        }
+
+        # A corner file holds the kit's special devices among many legacy models, so take their own files alone
+        set files [Special $library $text $called]
+        if {![llength $files]} {
+            set files [list $text]
+        }
+        foreach file $files {
+            lappend lines ".include \"$file\""
         }
     }
 
     # Name the file by its devices and keep a current one
     set path [file normalize [file join $folder ${process}_[format %08x [zlib crc32 [join $devices]]].spice]]
-    if {[Current $path $library [lindex $lines 0]]} {
+    if {[Current $path $library [join $lines \n]]} {
         return $path
     }
 
@@ -96,18 +103,18 @@ proc models::include {corner netlists {folder ""} {library ""}} {
     return $path
 }
 
-# Tell an include that is newer than its library and was written from it.
-# Compare the first line too, because another library with the same devices gives the same file name.
-proc models::Current {path library header} {
+# Tell an include that is newer than its library and holds TEXT.
+# Compare the whole text, because another library or an older writer can give the same file name.
+proc models::Current {path library text} {
     if {![file isfile $path] || [file mtime $path] < [file mtime $library]} {
         return 0
     }
     if {[catch {open $path r} channel]} {
         return 0
     }
-    set first [gets $channel]
+    set failed [catch {read $channel} old]
     close $channel
-    return [expr {$first eq $header}]
+    return [expr {!$failed && [string trimright $old \n] eq $text}]
 }
 
 # Read a file's text
@@ -152,7 +159,7 @@ proc models::Section {library process} {
     variable indexes
     set mtime [file mtime $library]
     if {![dict exists $indexes $library] || [dict get $indexes $library mtime] != $mtime} {
-        dict set indexes $library [dict create mtime $mtime sections {} trees {}]
+        dict set indexes $library [dict create mtime $mtime sections {} trees {} parts {}]
     }
     set key [string tolower $process]
     if {[dict exists $indexes $library sections $key]} {
@@ -241,6 +248,51 @@ proc models::Tree {library path} {
     set names [lsort [dict keys $names]]
     dict set indexes $library trees $path $names
     return $names
+}
+
+# Files that FILE includes for the called DEVICES, which the kit names DEVICE__*, in FILE's order.
+# Empty unless such files define every one of DEVICES.
+proc models::Special {library file devices} {
+    set parts [Parts $library $file]
+    foreach device $devices {
+        set found 0
+        foreach part $parts {
+            lassign $part path names
+            if {[string match "${device}__*" [string tolower [file tail $path]]] && $device in $names} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            return {}
+        }
+    }
+    set files {}
+    foreach part $parts {
+        set path [lindex $part 0]
+        foreach device $devices {
+            if {[string match "${device}__*" [string tolower [file tail $path]]]} {
+                lappend files $path
+                break
+            }
+        }
+    }
+    return $files
+}
+
+# Files that a file includes itself, each with the names of its own tree: {PATH NAMES ..}
+proc models::Parts {library path} {
+    variable indexes
+    if {[dict exists $indexes $library parts $path]} {
+        return [dict get $indexes $library parts $path]
+    }
+    set parts {}
+    set text [Text $path "model file"]
+    foreach {-> target} [regexp -all -inline -line -nocase {^[ \t]*\.inc(?:lude)?[ \t]+("[^"]+"|'[^']+'|\S+)} $text] {
+        set nested [file normalize [file join [file dirname $path] [Unquote $target]]]
+        lappend parts [list $nested [Tree $library $nested]]
+    }
+    dict set indexes $library parts $path $parts
+    return $parts
 }
 
 # Devices that the netlists call and do not define, sorted and in lower case

@@ -258,8 +258,51 @@ test models-3.10 {a fresh index of the kit's tt section takes well under two sec
     expr {$seconds < 2.0}
 } -result 1
 
+# special devices of a corner file
+proc special_library {} {
+    return [models_case special.lib.spice]
+}
+
+test models-4.1 {the kit's special nfet takes its own model and mismatch files of the corner, not the corner file} -body {
+    lmap name {tt ss} {
+        set include [models::include [spec::corner $name] [list [models_case kit_special.spice]] $scratch]
+        set files [included_files $include]
+        list [lindex [lines_of $include] 1] [lrange $files end-1 end] [expr {"$name.spice" in $files}]
+    }
+} -result {{{* Devices: sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8}\
+ {sky130_fd_pr__special_nfet_01v8__tt.pm3.spice sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice} 0}\
+ {{* Devices: sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8}\
+ {sky130_fd_pr__special_nfet_01v8__ss.pm3.spice sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice} 0}}
+
+test models-4.2 {a special device of the small library takes its two files in the corner file's order} -body {
+    included_files [models::include {process tt} [list [models_case special_call.spice]] $scratch [special_library]]
+} -result {parameters.spice small_special__tt.pm3.spice small_special__mismatch.corner.spice}
+
+test models-4.3 {a device that the corner file defines elsewhere takes the whole corner file} -body {
+    included_files [models::include {process tt} [list [models_case legacy_call.spice]] $scratch [special_library]]
+} -result {parameters.spice corner_tt.spice}
+
+test models-4.4 {a special and a legacy device together take the corner file once} -body {
+    included_files [models::include {process tt} [list [models_case special_call.spice] [models_case legacy_call.spice]] \
+        $scratch [special_library]]
+} -result {parameters.spice corner_tt.spice}
+
+test models-4.5 {an include with the right first line and another body is written again} -setup {
+    set folder [file join $scratch stale]
+    file mkdir $folder
+} -body {
+    set include [models::include {process tt} [list [models_case special_call.spice]] $folder [special_library]]
+    set first [lindex [lines_of $include] 0]
+    set channel [open $include w]
+    puts $channel "$first\n* Devices: small_special\n.include \"[models_case special/corner_tt.spice]\""
+    close $channel
+    models::include {process tt} [list [models_case special_call.spice]] $folder [special_library]
+    included_files $include
+} -result {parameters.spice small_special__tt.pm3.spice small_special__mismatch.corner.spice}
+
 # Leave no globals behind for the test files that follow in this interpreter
-foreach name {include files lines folder library now first second same other corner kept started seconds saved models_currents} {
+foreach name {include files lines folder library now first second same other corner kept started seconds saved models_currents
+        name channel} {
     unset -nocomplain $name
 }
 cleanupTests

@@ -11,7 +11,7 @@ On a fresh machine you need two commands. Each installs the Debian packages it n
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views of every cell, audits each against the row template, characterises it, writes Liberty and Verilog, checks the rise and fall balance of each Liberty, places and routes the block of every row cell, runs `signoff run signoff/zora.toml` (with the transient study benches), draws the study's plots, measures the aperture window of the kit flip-flops, and ends with one verdict line a cell (ROW OK, ROW OPEN or ROW FAIL) and one for the library |
+| `make` | builds the views of every cell, audits each against the row template, characterises it, writes Liberty and Verilog, checks the rise and fall balance of each Liberty, places and routes the block of every row cell, runs `signoff run signoff/zora.toml` (with the transient study benches), draws the study's plots, checks the committed aperture report of the kit flip-flops against its stamp with one flip-flop run again, and ends with one verdict line a cell (ROW OK, ROW OPEN or ROW FAIL) and one for the library |
 | `make test` | the same, then the own tests (`tclsh tests/all.tcl` and `pytest tests/xcheck`); this is the test command that CI runs |
 
 `signoff` is a tool that the project needs. It is installed on the machine and judges what the project
@@ -26,7 +26,7 @@ Python with `klayout`) and the pinned packages of `xcheck/requirements.txt`.
 Other targets run one step each: `make views`, `make audit` (the row audit, the pin check and their
 cross-checks, `doc/audit.md` and `doc/pins.md`; `make audit CELLS="zr_inv_4"` audits one cell), `make extract` (the netlists that `signoff extract`
 writes), `make char` (characterisation), `make lib` (Liberty), `make verilog` (models with specify blocks),
-`make balance` (the rise and fall balance check of each Liberty, `doc/balance.md`), `make study` (the strike and noise benches and their plots, `doc/study.md`), `make aperture` (setup and hold of the kit flip-flops and EQ 2, `doc/aperture.md`), `make block` (the routed block, `doc/block.md`), `make signoff`, `make verdict` (the verdict table, `doc/verdict.md`), `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
+`make balance` (the rise and fall balance check of each Liberty, `doc/balance.md`), `make study` (the strike and noise benches and their plots, `doc/study.md`), `make aperture` (setup and hold of the kit flip-flops measured in full, EQ 2, and `doc/aperture.md` with its stamp), `make block` (the routed block, `doc/block.md`), `make signoff`, `make verdict` (the verdict table, `doc/verdict.md`), `make check` (own tests), `make draw` (rewrite the committed layouts from their drawing
 scripts), `make commit-views` (copy the rebuilt LEF, Liberty and Verilog over the committed ones),
 `make sizing` (the P/N sweeps of `zr_inv_4` and the two buffers) and `make compare` (each zr cell beside
 its twin in the kit's `sky130_fd_sc_hd` library).

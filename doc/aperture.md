@@ -2,141 +2,149 @@
 
 # Aperture window
 
-This page is written by `make aperture` from the run that started at 2026-12-20 12:07 UTC and took 178 s. It holds setup and hold of the kit flip-flops that the specification names, on their netlists from `signoff extract`, and EQ 2 of Logic SER Reduction through Flipflop Redesign (section 2.1) over the output widths of the strike benches in `build/signoff/zora/spec/values.csv`. It gates nothing.
+This page gives setup and hold of the kit flip-flops that the specification names, on their netlists from `signoff extract`, and EQ 2 of Logic SER Reduction through Flipflop Redesign (section 2.1) over the output widths of the strike benches in `build/signoff/zora/spec/values.csv`. It gates nothing. `make aperture` wrote it from the run that started at 2026-12-20 22:43 UTC and took 201 s on 3 cores with extraction. It made 928 ngspice runs in 539 core-seconds, 864 of them in searches, where wide brackets alone would take 1152.
 
-Setup is the D-to-CLK offset at which clock-to-Q is 10% above its value with D 450 ps ahead, and hold the CLK-to-D offset after the edge at which the same holds for the value stored before D changed back. D and CLK have 10.0 ps transitions (20 to 80%) and Q drives 5 fF. Each search runs both ends of its bracket, 6 bisections and one secant step, nine runs in all. A run in which Q makes no edge counts as past the 10% point. Set and reset are held inactive and Q is timed.
+## Searches
+
+Setup is the D-to-CLK offset at which clock-to-Q is 10% above its value with D 450 ps ahead, and hold is the CLK-to-D offset after the edge at which the same holds for the value stored before D changed back. D and CLK have 10.0 ps transitions (20 to 80%), Q drives 5 fF, and set and reset are held inactive. A run in which Q makes no edge counts as past the push-out point.
+
+The first flip-flop of each family (`dfxtp`, `dfxbp`, `dfrtp`, `dfrbp`, `dfstp`, `dfsbp`, `dfbbp`) searches a wide bracket (setup from -200 to 600 ps, hold from -400 to 400 ps) with both ends, 6 bisections and one secant step. A drive sibling starts from its head's value at the same corner, plus and minus 25 ps, which covers the largest spread between siblings in the first report (8.3 ps) and a head's final bracket (up to 12.5 ps). After 2 bisections its bracket is 12.5 ps wide, as in the wide search, before the secant step. Both seeded ends run first, and where they do not straddle the push-out point, the search runs the wide bracket instead.
+
+Every flip-flop and corner runs in an ngspice process of its own, through the model include of `tcl/models.tcl` with the kit's files for `sky130_fd_pr__special_nfet_01v8`. A start took 0.21 s on one core through the include and 6.6 s with the full library, and a second flip-flop sourced into a running process took 0.18 s, so sharing processes saves nothing (`dfxtp_1` at tt, 2026-12-20). The include and the full library printed the same results for `dfxtp_1` at tt and ss (`tests/cases/aperture/dfxtp_1_*.results`).
 
 A rising glitch on a low D is latched only if it covers setup(rise) and hold(fall), and a falling glitch on a high D takes setup(fall) and hold(rise).
+
+## Stamp and spot check
+
+`doc/aperture.stamp` holds a line for each deck with the hash of the deck, every file that it reads and `ngspice --version`, with the run folder, the project root and PDK_ROOT replaced by tokens. `doc/aperture.results` holds clock-to-Q and each search's value, final bracket, secant step and fallback. `make` and `make test` write the decks again and compare the stamp. If it differs, the stage fails and names the first deck or file that differs, and you run `make aperture` and commit this page with its stamp and results. If it matches, `dfxtp_1` runs again at every corner and each search must land in its committed final bracket, with clock-to-Q within 1 ps. EQ 2 is then evaluated from the fresh strike widths into `build/aperture/`. In this run the spot check took 14 s on 3 cores. The whole stage took 29 s on 2 cores with extraction (`taskset -c 5,6 tclsh study/aperture.tcl -values build/signoff/zora/spec/values.csv` from an empty build/aperture, 2026-12-20 22:42 UTC).
 
 ## Apertures at tt
 
 | Flip-flop | CQ rise (ps) | CQ fall (ps) | setup(rise) | setup(fall) | hold(rise) | hold(fall) | rising glitch | falling glitch |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | `dfxtp_1` | 308.0 | 310.2 | 70.0 | 113.1 | -26.3 | -36.7 | 33.3 | 86.9 |
-| `dfxtp_2` | 301.2 | 317.6 | 70.8 | 112.9 | -26.3 | -35.8 | 35.0 | 86.6 |
-| `dfxtp_4` | 315.5 | 337.0 | 71.9 | 110.4 | -27.9 | -36.7 | 35.2 | 82.5 |
+| `dfxtp_2` | 301.2 | 317.6 | 70.7 | 113.0 | -26.3 | -35.8 | 34.9 | 86.7 |
+| `dfxtp_4` | 315.5 | 337.0 | 71.9 | 110.4 | -26.9 | -36.7 | 35.1 | 83.5 |
 | `dfxbp_1` | 321.3 | 328.5 | 69.0 | 112.5 | -26.3 | -37.5 | 31.5 | 86.2 |
-| `dfxbp_2` | 313.1 | 333.7 | 69.8 | 112.4 | -26.4 | -36.7 | 33.2 | 86.1 |
+| `dfxbp_2` | 313.1 | 333.7 | 69.7 | 112.4 | -26.3 | -36.7 | 33.1 | 86.1 |
 | `dfrtp_1` | 342.6 | 380.9 | 73.8 | 112.0 | -31.2 | -28.8 | 45.0 | 80.8 |
-| `dfrtp_2` | 347.3 | 407.2 | 73.7 | 111.4 | -31.2 | -28.7 | 45.0 | 80.2 |
-| `dfrtp_4` | 389.7 | 484.6 | 71.3 | 109.6 | -31.2 | -30.6 | 40.7 | 78.4 |
+| `dfrtp_2` | 347.3 | 407.2 | 73.6 | 111.3 | -31.2 | -28.9 | 44.7 | 80.1 |
+| `dfrtp_4` | 389.7 | 484.6 | 71.2 | 109.6 | -31.2 | -30.6 | 40.6 | 78.3 |
 | `dfrbp_1` | 370.9 | 422.4 | 72.2 | 111.0 | -31.2 | -30.0 | 42.3 | 79.8 |
-| `dfrbp_2` | 367.9 | 439.1 | 72.5 | 110.7 | -31.2 | -29.6 | 42.9 | 79.4 |
+| `dfrbp_2` | 367.9 | 439.1 | 72.3 | 110.4 | -31.2 | -29.8 | 42.4 | 79.1 |
 | `dfstp_1` | 497.3 | 367.6 | 50.0 | 69.6 | -33.3 | -4.6 | 45.4 | 36.3 |
-| `dfstp_2` | 512.9 | 371.1 | 50.0 | 69.6 | -32.7 | -4.9 | 45.1 | 36.9 |
-| `dfstp_4` | 581.8 | 472.6 | 50.0 | 66.1 | -35.4 | -8.0 | 42.0 | 30.8 |
+| `dfstp_2` | 512.9 | 371.1 | 50.0 | 69.2 | -33.4 | -4.9 | 45.1 | 35.8 |
+| `dfstp_4` | 581.8 | 472.6 | 50.0 | 66.7 | -34.8 | -8.0 | 42.0 | 31.9 |
 | `dfsbp_1` | 613.0 | 400.5 | 50.0 | 70.1 | -33.3 | -9.1 | 40.9 | 36.8 |
-| `dfsbp_2` | 736.6 | 438.1 | 50.0 | 69.8 | -33.6 | -13.6 | 36.4 | 36.3 |
+| `dfsbp_2` | 736.6 | 438.1 | 50.0 | 69.5 | -33.8 | -13.6 | 36.4 | 35.7 |
 | `dfbbp_1` | 539.6 | 432.5 | 68.4 | 202.8 | -43.8 | -93.8 | -25.4 | 159.0 |
 
-All figures in ps.
-52 of 64 searches end on a secant step, whose last bracket was at most 12.5 ps wide. In dfrtp_1 hold(rise), dfrtp_2 hold(rise), dfrtp_4 hold(rise), dfrbp_1 hold(rise), dfrbp_2 hold(rise), dfstp_1 setup(rise), dfstp_2 setup(rise), dfstp_4 setup(rise), dfsbp_1 setup(rise), dfsbp_2 setup(rise), dfbbp_1 hold(rise), dfbbp_1 hold(fall) no run past the 10% point made a Q edge, so the figure is the passing end of a bracket at most 6.3 ps wide.
+All figures in ps. 50 of 64 searches end on a secant step, whose final bracket was at most 12.5 ps wide. In dfxtp_2 hold(rise), dfxbp_2 hold(rise), dfrtp_1 hold(rise), dfrtp_2 hold(rise), dfrtp_4 hold(rise), dfrbp_1 hold(rise), dfrbp_2 hold(rise), dfstp_1 setup(rise), dfstp_2 setup(rise), dfstp_4 setup(rise), dfsbp_1 setup(rise), dfsbp_2 setup(rise), dfbbp_1 hold(rise), dfbbp_1 hold(fall) no run past the push-out point made a Q edge, so the figure is the passing end of a bracket at most 6.3 ps wide. No seeded bracket fell back to the wide one.
 The setup and hold windows of dfbbp_1 do not overlap for one glitch polarity, so its aperture is below zero and EQ 2 counts every glitch of that polarity.
-The narrowest rising aperture is -25.4 ps (`sky130_fd_sc_hd__dfbbp_1`) and the widest 45.4 ps (`sky130_fd_sc_hd__dfstp_1`).
-The narrowest falling aperture is 30.8 ps (`sky130_fd_sc_hd__dfstp_4`) and the widest 159.0 ps (`sky130_fd_sc_hd__dfbbp_1`).
+The narrowest rising aperture is -25.4 ps (`dfbbp_1`) and the widest 45.4 ps (`dfstp_1`).
+The narrowest falling aperture is 31.9 ps (`dfstp_4`) and the widest 159.0 ps (`dfbbp_1`).
 
 ## Apertures at ss
 
 | Flip-flop | CQ rise (ps) | CQ fall (ps) | setup(rise) | setup(fall) | hold(rise) | hold(fall) | rising glitch | falling glitch |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | `dfxtp_1` | 506.7 | 520.1 | 139.5 | 216.3 | -33.3 | -52.6 | 86.9 | 183.0 |
-| `dfxtp_2` | 498.8 | 530.5 | 140.3 | 216.0 | -33.4 | -51.7 | 88.6 | 182.6 |
-| `dfxtp_4` | 521.0 | 554.5 | 141.9 | 210.9 | -37.5 | -53.4 | 88.5 | 173.4 |
+| `dfxtp_2` | 498.8 | 530.5 | 140.3 | 216.0 | -34.0 | -51.7 | 88.6 | 182.0 |
+| `dfxtp_4` | 521.0 | 554.5 | 141.9 | 210.9 | -36.0 | -53.4 | 88.4 | 174.9 |
 | `dfxbp_1` | 527.4 | 546.7 | 138.1 | 215.3 | -33.6 | -54.1 | 84.0 | 181.7 |
-| `dfxbp_2` | 517.1 | 554.0 | 139.0 | 215.1 | -33.7 | -53.0 | 85.9 | 181.4 |
+| `dfxbp_2` | 517.1 | 554.0 | 139.0 | 215.1 | -34.2 | -53.1 | 85.9 | 180.8 |
 | `dfrtp_1` | 585.8 | 649.9 | 148.1 | 211.9 | -38.8 | -43.0 | 105.1 | 173.1 |
-| `dfrtp_2` | 600.1 | 695.7 | 147.5 | 210.2 | -39.0 | -43.4 | 104.0 | 171.2 |
-| `dfrtp_4` | 677.2 | 826.2 | 143.4 | 205.8 | -39.6 | -47.3 | 96.1 | 166.3 |
+| `dfrtp_2` | 600.1 | 695.7 | 147.4 | 210.2 | -39.4 | -43.4 | 104.0 | 170.8 |
+| `dfrtp_4` | 677.2 | 826.2 | 143.4 | 205.8 | -39.8 | -47.2 | 96.2 | 166.1 |
 | `dfrbp_1` | 635.1 | 717.9 | 145.4 | 209.4 | -39.1 | -45.4 | 100.1 | 170.3 |
-| `dfrbp_2` | 636.1 | 748.1 | 145.5 | 208.4 | -39.2 | -45.3 | 100.3 | 169.2 |
+| `dfrbp_2` | 636.1 | 748.1 | 145.4 | 208.3 | -39.7 | -45.3 | 100.1 | 168.7 |
 | `dfstp_1` | 874.3 | 607.9 | 111.5 | 140.0 | -50.5 | 2.4 | 113.9 | 89.6 |
-| `dfstp_2` | 880.0 | 612.6 | 110.9 | 140.5 | -49.7 | 2.8 | 113.7 | 90.8 |
-| `dfstp_4` | 1015.0 | 771.6 | 110.0 | 131.7 | -53.5 | -2.1 | 107.9 | 78.2 |
+| `dfstp_2` | 880.0 | 612.6 | 110.6 | 140.4 | -49.7 | 2.8 | 113.4 | 90.7 |
+| `dfstp_4` | 1015.0 | 771.6 | 109.9 | 131.7 | -53.5 | -2.1 | 107.7 | 78.2 |
 | `dfsbp_1` | 1080.6 | 667.3 | 109.3 | 140.8 | -50.5 | -4.0 | 105.4 | 90.3 |
-| `dfsbp_2` | 1263.9 | 732.6 | 107.7 | 139.9 | -51.0 | -9.5 | 98.2 | 88.9 |
+| `dfsbp_2` | 1263.9 | 732.6 | 107.9 | 139.9 | -51.1 | -9.5 | 98.4 | 88.8 |
 | `dfbbp_1` | 891.6 | 736.2 | 130.4 | 359.3 | -19.6 | -124.8 | 5.7 | 339.8 |
 
-All figures in ps.
-64 of 64 searches end on a secant step, whose last bracket was at most 12.2 ps wide. 
-The narrowest rising aperture is 5.7 ps (`sky130_fd_sc_hd__dfbbp_1`) and the widest 113.9 ps (`sky130_fd_sc_hd__dfstp_1`).
-The narrowest falling aperture is 78.2 ps (`sky130_fd_sc_hd__dfstp_4`) and the widest 339.8 ps (`sky130_fd_sc_hd__dfbbp_1`).
+All figures in ps. 64 of 64 searches end on a secant step, whose final bracket was at most 12.5 ps wide. No seeded bracket fell back to the wide one.
+The narrowest rising aperture is 5.7 ps (`dfbbp_1`) and the widest 113.9 ps (`dfstp_1`).
+The narrowest falling aperture is 78.2 ps (`dfstp_4`) and the widest 339.8 ps (`dfbbp_1`).
 
 ## Kit comparison
 
-The kit's Liberty defines setup the same way (`violation_delay_degrade_pct : 10`). Setup(fall) is held within 25.0% of the kit's at the tables' first point (10 ps on D and CLK), and setup(fall) must be above setup(rise) as it is there. Setup(rise) is shown only, because its gap to the kit is near the gap between the edges.
+The kit's Liberty defines setup the same way (`violation_delay_degrade_pct : 10`). Setup(fall) is held within 25% of the kit's at the tables' first point (10 ps on D and CLK), and it must be above setup(rise) as it is there. Setup(rise) is shown only, because its gap to the kit is near the gap between the edges.
 
 | Flip-flop | Corner | setup(fall) (ps) | kit (ps) | apart (%) | setup(rise) (ps) | kit (ps) | verdict |
 |---|---|---:|---:|---:|---:|---:|---|
 | `dfxtp_1` | tt | 113.1 | 103.3 | 10 | 70.0 | 50.8 | pass |
 | `dfxtp_1` | ss | 216.3 | 260.2 | 17 | 139.5 | 122.8 | pass |
-| `dfxtp_2` | tt | 112.9 | 105.8 | 7 | 70.8 | 55.7 | pass |
+| `dfxtp_2` | tt | 113.0 | 105.8 | 7 | 70.7 | 55.7 | pass |
 | `dfxtp_2` | ss | 216.0 | 265.7 | 19 | 140.3 | 135.7 | pass |
 | `dfxtp_4` | tt | 110.4 | 104.5 | 6 | 71.9 | 56.9 | pass |
 | `dfxtp_4` | ss | 210.9 | 263.8 | 20 | 141.9 | 135.7 | pass |
 | `dfxbp_1` | tt | 112.5 | 103.3 | 9 | 69.0 | 53.3 | pass |
 | `dfxbp_1` | ss | 215.3 | 260.2 | 17 | 138.1 | 124.7 | pass |
-| `dfxbp_2` | tt | 112.4 | 104.5 | 8 | 69.8 | 54.5 | pass |
+| `dfxbp_2` | tt | 112.4 | 104.5 | 8 | 69.7 | 54.5 | pass |
 | `dfxbp_2` | ss | 215.1 | 263.8 | 18 | 139.0 | 132.0 | pass |
 | `dfrtp_1` | tt | 112.0 | 107.0 | 5 | 73.8 | 56.9 | pass |
 | `dfrtp_1` | ss | 211.9 | 267.5 | 21 | 148.1 | 128.3 | pass |
-| `dfrtp_2` | tt | 111.4 | 108.2 | 3 | 73.7 | 60.6 | pass |
-| `dfrtp_2` | ss | 210.2 | 267.5 | 21 | 147.5 | 133.8 | pass |
-| `dfrtp_4` | tt | 109.6 | 107.0 | 2 | 71.3 | 60.6 | pass |
+| `dfrtp_2` | tt | 111.3 | 108.2 | 3 | 73.6 | 60.6 | pass |
+| `dfrtp_2` | ss | 210.2 | 267.5 | 21 | 147.4 | 133.8 | pass |
+| `dfrtp_4` | tt | 109.6 | 107.0 | 2 | 71.2 | 60.6 | pass |
 | `dfrtp_4` | ss | 205.8 | 265.7 | 23 | 143.4 | 132.0 | pass |
 | `dfrbp_1` | tt | 111.0 | 105.8 | 5 | 72.2 | 58.2 | pass |
 | `dfrbp_1` | ss | 209.4 | 262.0 | 20 | 145.4 | 128.3 | pass |
-| `dfrbp_2` | tt | 110.7 | 107.0 | 3 | 72.5 | 58.2 | pass |
-| `dfrbp_2` | ss | 208.4 | 265.7 | 22 | 145.5 | 128.3 | pass |
+| `dfrbp_2` | tt | 110.4 | 107.0 | 3 | 72.3 | 58.2 | pass |
+| `dfrbp_2` | ss | 208.3 | 265.7 | 22 | 145.4 | 128.3 | pass |
 | `dfstp_1` | tt | 69.6 | 64.3 | 8 | 50.0 | 52.0 | pass |
 | `dfstp_1` | ss | 140.0 | 148.5 | 6 | 111.5 | 117.4 | pass |
-| `dfstp_2` | tt | 69.6 | 66.7 | 4 | 50.0 | 52.0 | pass |
-| `dfstp_2` | ss | 140.5 | 157.6 | 11 | 110.9 | 117.4 | pass |
-| `dfstp_4` | tt | 66.1 | 64.3 | 3 | 50.0 | 52.0 | pass |
-| `dfstp_4` | ss | 131.7 | 148.5 | 11 | 110.0 | 119.2 | pass |
+| `dfstp_2` | tt | 69.2 | 66.7 | 4 | 50.0 | 52.0 | pass |
+| `dfstp_2` | ss | 140.4 | 157.6 | 11 | 110.6 | 117.4 | pass |
+| `dfstp_4` | tt | 66.7 | 64.3 | 4 | 50.0 | 52.0 | pass |
+| `dfstp_4` | ss | 131.7 | 148.5 | 11 | 109.9 | 119.2 | pass |
 | `dfsbp_1` | tt | 70.1 | 64.3 | 9 | 50.0 | 50.8 | pass |
 | `dfsbp_1` | ss | 140.8 | 150.3 | 6 | 109.3 | 115.5 | pass |
-| `dfsbp_2` | tt | 69.8 | 66.7 | 5 | 50.0 | 50.8 | pass |
-| `dfsbp_2` | ss | 139.9 | 159.5 | 12 | 107.7 | 113.7 | pass |
+| `dfsbp_2` | tt | 69.5 | 66.7 | 4 | 50.0 | 50.8 | pass |
+| `dfsbp_2` | ss | 139.9 | 159.5 | 12 | 107.9 | 113.7 | pass |
 | `dfbbp_1` | tt | 202.8 | 170.5 | 19 | 68.4 | 71.6 | pass |
 | `dfbbp_1` | ss | 359.3 | 399.3 | 10 | 130.4 | 148.5 | pass |
 
 ## EQ 2 over the strike widths
 
-z(k) = (width - aperture) / Tc where the width reaches the aperture and 0 below it, with Tc = 5 ns. A strike with the chain input at 0 leaves a falling glitch at n4 and one with the input at 1 a rising glitch. Masked strikes have width 0 and z = 0. `build/aperture/z.csv` holds z for every width and flip-flop; the table below gives it for the narrowest and the widest aperture of each polarity.
+z(k) = (width - aperture) / Tc where the width reaches the aperture and 0 below it, with Tc = 5 ns. A strike with the chain input at 0 leaves a falling glitch at n4 and one with the input at 1 a rising glitch. Masked strikes have width 0 and z = 0. `build/aperture/z.csv` holds z for every width and flip-flop, and the table gives it for the narrowest and the widest aperture of each polarity.
 
 ### tt
 
 | Node | Input | Charge (fC) | Width (ps) | Glitch | z, narrowest | z, widest |
 |---|---|---:|---:|---|---:|---:|
-| n1 | 0 | 309.4 | 236.9 | falling | 0.0412 | 0.0156 |
-| n1 | 0 | 371.3 | 262.3 | falling | 0.0463 | 0.0207 |
-| n1 | 0 | 495.1 | 286.7 | falling | 0.0512 | 0.0255 |
-| n1 | 0 | 742.7 | 315.0 | falling | 0.0569 | 0.0312 |
+| n1 | 0 | 309.4 | 236.9 | falling | 0.0410 | 0.0156 |
+| n1 | 0 | 371.3 | 262.3 | falling | 0.0461 | 0.0207 |
+| n1 | 0 | 495.1 | 286.7 | falling | 0.0510 | 0.0255 |
+| n1 | 0 | 742.7 | 315.0 | falling | 0.0566 | 0.0312 |
 | n1 | 1 | 324.1 | 228.3 | rising | 0.0507 | 0.0366 |
 | n1 | 1 | 388.9 | 252.1 | rising | 0.0555 | 0.0413 |
 | n1 | 1 | 518.6 | 274.8 | rising | 0.0600 | 0.0459 |
 | n1 | 1 | 777.8 | 301.4 | rising | 0.0653 | 0.0512 |
-| n2 | 0 | 308.2 | 216.8 | falling | 0.0372 | 0.0115 |
-| n2 | 0 | 369.9 | 246.6 | falling | 0.0432 | 0.0175 |
-| n2 | 0 | 493.2 | 270.0 | falling | 0.0479 | 0.0222 |
-| n2 | 0 | 739.7 | 297.0 | falling | 0.0533 | 0.0276 |
+| n2 | 0 | 308.2 | 216.8 | falling | 0.0370 | 0.0115 |
+| n2 | 0 | 369.9 | 246.6 | falling | 0.0429 | 0.0175 |
+| n2 | 0 | 493.2 | 270.0 | falling | 0.0476 | 0.0222 |
+| n2 | 0 | 739.7 | 297.0 | falling | 0.0530 | 0.0276 |
 | n2 | 1 | 299.1 | 229.7 | rising | 0.0510 | 0.0369 |
 | n2 | 1 | 358.9 | 259.2 | rising | 0.0569 | 0.0428 |
 | n2 | 1 | 478.5 | 284.2 | rising | 0.0619 | 0.0478 |
 | n2 | 1 | 717.8 | 312.8 | rising | 0.0676 | 0.0535 |
-| n3 | 0 | 271.0 | 192.1 | falling | 0.0323 | 0.0066 |
-| n3 | 0 | 325.2 | 234.9 | falling | 0.0408 | 0.0152 |
-| n3 | 0 | 433.6 | 262.5 | falling | 0.0464 | 0.0207 |
-| n3 | 0 | 650.4 | 291.7 | falling | 0.0522 | 0.0265 |
+| n3 | 0 | 271.0 | 192.1 | falling | 0.0321 | 0.0066 |
+| n3 | 0 | 325.2 | 234.9 | falling | 0.0406 | 0.0152 |
+| n3 | 0 | 433.6 | 262.5 | falling | 0.0461 | 0.0207 |
+| n3 | 0 | 650.4 | 291.7 | falling | 0.0520 | 0.0265 |
 | n3 | 1 | 277.7 | 182.9 | rising | 0.0416 | 0.0275 |
 | n3 | 1 | 333.3 | 225.2 | rising | 0.0501 | 0.0360 |
 | n3 | 1 | 444.3 | 253.3 | rising | 0.0557 | 0.0416 |
 | n3 | 1 | 666.5 | 281.5 | rising | 0.0614 | 0.0472 |
 | n4 | 0 | 150.0 | 11.1 | falling | 0.0000 | 0.0000 |
-| n4 | 0 | 186.8 | 77.0 | falling | 0.0093 | 0.0000 |
-| n4 | 0 | 224.1 | 114.6 | falling | 0.0168 | 0.0000 |
-| n4 | 0 | 298.8 | 167.2 | falling | 0.0273 | 0.0016 |
-| n4 | 0 | 448.2 | 206.4 | falling | 0.0351 | 0.0095 |
+| n4 | 0 | 186.8 | 77.0 | falling | 0.0090 | 0.0000 |
+| n4 | 0 | 224.1 | 114.6 | falling | 0.0166 | 0.0000 |
+| n4 | 0 | 298.8 | 167.2 | falling | 0.0271 | 0.0016 |
+| n4 | 0 | 448.2 | 206.4 | falling | 0.0349 | 0.0095 |
 | n4 | 1 | 202.6 | 92.8 | rising | 0.0236 | 0.0095 |
 | n4 | 1 | 243.2 | 137.1 | rising | 0.0325 | 0.0183 |
 | n4 | 1 | 324.2 | 194.5 | rising | 0.0440 | 0.0298 |
@@ -151,7 +159,7 @@ The widest aperture filters 11.1 ps (n4, input 0, 150 fC), 77.0 ps (n4, input 0,
 |---|---|---:|---:|---|---:|---:|
 | n1 | 0 | 242.9 | 317.6 | falling | 0.0479 | 0.0000 |
 | n1 | 0 | 291.5 | 343.4 | falling | 0.0530 | 0.0007 |
-| n1 | 0 | 388.7 | 370.0 | falling | 0.0583 | 0.0060 |
+| n1 | 0 | 388.7 | 370.0 | falling | 0.0584 | 0.0060 |
 | n1 | 0 | 583.0 | 400.2 | falling | 0.0644 | 0.0121 |
 | n1 | 1 | 273.4 | 305.8 | rising | 0.0600 | 0.0384 |
 | n1 | 1 | 328.1 | 328.6 | rising | 0.0646 | 0.0429 |
@@ -166,7 +174,7 @@ The widest aperture filters 11.1 ps (n4, input 0, 150 fC), 77.0 ps (n4, input 0,
 | n2 | 1 | 372.1 | 374.7 | rising | 0.0738 | 0.0521 |
 | n2 | 1 | 558.1 | 405.1 | rising | 0.0799 | 0.0582 |
 | n3 | 0 | 211.2 | 258.1 | falling | 0.0360 | 0.0000 |
-| n3 | 0 | 253.4 | 306.5 | falling | 0.0456 | 0.0000 |
+| n3 | 0 | 253.4 | 306.5 | falling | 0.0457 | 0.0000 |
 | n3 | 0 | 337.9 | 336.1 | falling | 0.0516 | 0.0000 |
 | n3 | 0 | 506.8 | 366.7 | falling | 0.0577 | 0.0054 |
 | n3 | 1 | 225.8 | 234.8 | rising | 0.0458 | 0.0242 |
