@@ -154,36 +154,35 @@ include (`tcl/models.tcl`) with only the model files that its devices need.
 
 The tables start from 7 input transitions by 7 loads and gain points where interpolation between points
 would miss ngspice by more than half of `signoff`'s 5% or 2 ps. Each edge stops once its output has settled.
-In the clean-clone CI runs of `doc/ci.md` the char stage took 74 s on 8 cores and 267 s on 2.
+In the clean-clone CI runs of `doc/ci.md` the char stage took 63 s on 8 cores and 280 s on 2.
 `doc/characterisation.md` gives the testbenches, the energy definition, the results of `zr_inv_4` and the
 cost of each cell and corner.
 
 ## Sign-off status
 
-The last `signoff run` on this tree gave `SIGNOFF OPEN`. The items below pass for all six cells:
+`signoff run signoff/zora.toml` gave `SIGNOFF PASS` with all 15 checks passing in the work tree of commit
+cf61332, in the `make` run of 2026-12-20 23:47 UTC on 8 cores (`doc/verdict.md`). In a clean clone the lock
+check reads not applicable, because the clone has no shared lock beside it.
 
-| Check | Result |
-|---|---|
-| drc (KLayout deck and Magic's full rules, cells between taps) | pass |
-| abutment (every pair in every flip) | pass |
-| lvs | pass |
-| pex | pass |
-| lef | pass |
-| original | pass |
-| logic (ngspice against the Verilog and Liberty functions, tt and ss) | pass |
-| liberty (OpenSTA and Yosys read it, views agree, specify delays in range) | pass |
-| arcs (tables, capacitance, leakage and energy simulated again) | pass |
-| spec rows of the tap and fill benches | pass |
-| routed (a block of every row cell, placed and routed by the OpenROAD flow scripts; DRC and LVS of its GDS) | pass |
-| lock, rebuilt (LEF, Liberty, Verilog) | pass |
-| faults (LEF pin off its shape, LEF SIZE one site wider, tap without its nwell or its substrate contact, the four row-audit faults of `doc/audit.md`, the three off-track pins of `doc/pins.md`, and one li1 shape of `zr_inv_4` moved 1 nm off the grid) | all twelve caught |
+| Check | Items | What passes |
+|---|---:|---|
+| drc | 6 | KLayout deck and Magic's full rules, each cell between taps |
+| abutment | 1 | every pair of row cells in every flip |
+| lvs, pex, lef, original | 12, 6, 18, 4 | layout against schematic, extraction, LEF against layout, no kit cell copied |
+| logic | 23 | ngspice against the Verilog and Liberty functions at tt and ss |
+| liberty, arcs | 63, 54 | OpenSTA and Yosys read the Liberty, and its tables, capacitance, leakage and energy agree with fresh runs |
+| spec | 5 | the chain mismatch rows at tt and ss, and the tap and fill benches |
+| routed | 9 | a block of every row cell, placed and routed by the OpenROAD flow scripts, clean in DRC and LVS |
+| lock, rebuilt | 2, 15 | the locked specification, and the committed LEF, Liberty and Verilog against the rebuilt ones |
+| goals | 39 | the raw reader's differences from the study decks |
+| faults | 14 | LEF pin off its shape, LEF SIZE one site wider, tap without its nwell or substrate tie, four row-audit edges, three off-track pins, one li1 shape off the grid, and the swapped tables at ss and tt |
 
 `zr_tap_1` and `zr_fill_1` have no logic, so stated benches stand in for logic and arcs: supply leakage, and
 for the tap the capacitance from VPWR to VGND that only tied wells give. The tap is judged on the view
 writer's extraction, because `signoff`'s own joins the substrate to VGND even without the tap's contact.
 
-The chain rows are open and listed in `signoff/pending`, with every cell, study and fault that is not
-built yet.
+`signoff/pending` lists every cell, study and check of the brief that is not built yet, so no release is
+cut from this tree.
 
 ## Row audit
 

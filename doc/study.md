@@ -176,8 +176,8 @@ before the change on 2026-12-20 22:26 to 22:34 and after it at 22:39.
 
 The two benches take 38 core-seconds instead of 356. On two cores, the spec check of
 `taskset -c 2,3 signoff run signoff/zora.toml --only spec,goals`, run in copies of the tree, took 603 s at
-5d14cc8 (2026-12-20 22:57) and 466 s with the new noise bench and steps (22:45). The 2-core miss stands in
-`signoff/pending` as `brief:study:two_cores`.
+5d14cc8 (2026-12-20 22:57) and 466 s with the new noise bench and steps (22:45). In the clean-clone CI
+runs of cf61332 on 2 cores it took 525 s and 514 s, under the 700 s that CI allows it (`doc/ci.md`).
 
 ## Tests
 

@@ -74,15 +74,21 @@ the committed ones once you keep the cell.
 ## Rebuilding one changed cell
 
 `make` rebuilds only what a changed cell touches: its views, its extraction and its characterisation, and
-then the Liberty, the block, `signoff` and the verdict, which read every cell. The times below are from a
-changed `zr_buf_8` layout (`touch cells/zr_buf_8/zr_buf_8.mag`) to its verdict line, with the rest of the
-work tree built, in two runs on this machine on 20 December 2026.
+then the Liberty, the block, `signoff` and the verdict, which read every cell. The aperture stage reuses the
+committed searches while their stamp holds, runs one flip-flop again and evaluates EQ 2 from the fresh strike
+widths. The times below are from a changed `zr_buf_8` layout (`touch cells/zr_buf_8/zr_buf_8.mag`) to its
+verdict line, with the rest of the work tree built, on commit cf61332 on 20 December 2026. The 2-core run
+(23:24 UTC) shared the machine with two clean-clone CI runs on other cores, and the 8-core run (23:47 UTC)
+had it alone.
 
-| Stage | 8 cores (`make`) | 2 cores (`taskset -c 0,1 make`) |
+| Stage | 8 cores (`make`) | 2 cores (`taskset -c 4,5 make`) |
 |---|---:|---:|
-| views, audit and extraction | 10 s | 9 s |
-| characterisation of `zr_buf_8` | 124 s | 332 s |
-| Liberty, block and `signoff` | 90 s | 115 s |
-| whole `make`, to the verdict line | 225 s | 456 s |
+| views, audit and extraction | 10 s | 8 s |
+| characterisation of `zr_buf_8` | 35 s | 99 s |
+| balance and block | 54 s | 55 s |
+| `signoff`, spec check included | 148 s | 531 s |
+| aperture stamp, spot check and EQ 2 | 19 s | 31 s |
+| whole `make`, to the verdict line | 268 s | 724 s |
 
-Both runs ended with `zr_buf_8 ROW OK`.
+Both runs ended with `zr_buf_8 ROW OK`. Before the noise bench and the aperture report were repaired, the
+same change took 704 s on 8 cores, with 365 s in `signoff` and 140 s in the aperture searches.
