@@ -214,6 +214,15 @@ proc models::Section {library process} {
     return $entries
 }
 
+# Files that a model file's text includes, from the file's folder
+proc models::Includes {path text} {
+    set files {}
+    foreach {-> target} [regexp -all -inline -line -nocase {^[ \t]*\.inc(?:lude)?[ \t]+("[^"]+"|'[^']+'|\S+)} $text] {
+        lappend files [file normalize [file join [file dirname $path] [Unquote $target]]]
+    }
+    return $files
+}
+
 # Names that a file and its nested includes define, each file read once
 proc models::Tree {library path} {
     variable indexes
@@ -234,8 +243,7 @@ proc models::Tree {library path} {
         }
 
         # Follow the nested includes from the including file's folder
-        foreach {-> target} [regexp -all -inline -line -nocase {^[ \t]*\.inc(?:lude)?[ \t]+("[^"]+"|'[^']+'|\S+)} $text] {
-            set nested [file normalize [file join [file dirname $file] [Unquote $target]]]
+        foreach nested [Includes $file $text] {
             if {![file isfile $nested]} {
                 error "models: $file includes $nested, which does not exist"
             }
@@ -286,9 +294,7 @@ proc models::Parts {library path} {
         return [dict get $indexes $library parts $path]
     }
     set parts {}
-    set text [Text $path "model file"]
-    foreach {-> target} [regexp -all -inline -line -nocase {^[ \t]*\.inc(?:lude)?[ \t]+("[^"]+"|'[^']+'|\S+)} $text] {
-        set nested [file normalize [file join [file dirname $path] [Unquote $target]]]
+    foreach nested [Includes $path [Text $path "model file"]] {
         lappend parts [list $nested [Tree $library $nested]]
     }
     dict set indexes $library parts $path $parts

@@ -181,7 +181,7 @@ check reads not applicable, because the clone has no shared lock beside it.
 for the tap the capacitance from VPWR to VGND that only tied wells give. The tap is judged on the view
 writer's extraction, because `signoff`'s own joins the substrate to VGND even without the tap's contact.
 
-`signoff/pending` lists every cell, study and check of the brief that is not built yet, so no release is
+`signoff/pending` lists every cell, study and check that is not built yet, so no release is
 cut from this tree.
 
 ## Row audit
