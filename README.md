@@ -91,11 +91,12 @@ the gates strapped below the nfet row. The input stage's drains are joined by a 
 which drops to a poly contact under the first output drain. The output drains are joined by a met1 strap
 across the pfet row. Stages of unequal widths get one site between them, so that the diffusion steps at
 least 0.25 um from either gate. In the tie cell a diode-connected nfet holds the gate net of the HI pfet
-low, and a diode-connected pfet holds the gate net of the LO nfet high, so no gate is tied to a rail and
-the cell has one stable state. `tests/cells.test` powers it up and also starts it with every node flipped,
-and both outputs are at their rails within 5 ns at tt and ss. A first design with the two output devices
-cross-coupled had not returned from the flipped start after 100 us at tt, in a run of a similar deck outside
-the tree, so it was replaced.
+low, and a diode-connected pfet holds the gate net of the LO nfet high, so no gate is tied to a rail and the
+cell has one stable state. `tests/cells.test` powers it up and also starts it with every node flipped, and
+both outputs are at their rails within 5 ns at tt and ss with 5 fF on each output. A heavier load takes
+longer, and with about four `zr_inv_4` inputs on each output the outputs are not at their rails within 5 ns
+at ss. A first design with the two output devices cross-coupled had not returned from the flipped start
+after 100 us at tt, in a run of a similar deck outside the tree, so it was replaced.
 
 ### Ports
 
@@ -141,11 +142,13 @@ The committed LEFs in `lef/` must equal the rebuilt ones, which `signoff`'s rebu
 
 ## Characterisation
 
-`char/char.tcl` characterises the netlist that `signoff extract` writes, at both corners, with ngspice decks
-that sweep the table grid inside one process each. The decks of every cell and corner go to one pool, and a
-cell that fails is recorded alone while the others finish. Every ngspice run of the project, the sizing sweep
-included, goes through the runner `tcl/ngspice.tcl`, and every own deck of the project's cells reads a model
-include (`tcl/models.tcl`) with only the model files that its devices need.
+`char/char.tcl` characterises the netlist that `signoff extract` writes, which holds the layout's wiring
+capacitance but no resistance, so the tables leave out the delay that the poly and li1 resistance add. It
+runs at both corners, with ngspice decks that sweep the table grid inside one process each. The decks of
+every cell and corner go to one pool, and a cell that fails is recorded alone while the others finish. Every
+ngspice run of the project, the sizing sweep included, goes through the runner `tcl/ngspice.tcl`, and every
+own deck of the project's cells reads a model include (`tcl/models.tcl`) with only the model files that its
+devices need.
 
 | File | Content |
 |---|---|

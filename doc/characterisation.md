@@ -3,7 +3,8 @@
 The characteriser in `char/` turns each cell's extracted netlist into NLDM Liberty tables at every corner of
 the specification, and the Verilog models take their specify delays from the typical Liberty. It simulates
 `build/extracted/NAME.spice`, the netlist that `signoff extract signoff/zora.toml NAME` writes, because that
-is the netlist that `signoff` simulates again for its arcs check.
+is the netlist that `signoff` simulates again for its arcs check. That netlist holds the layout's wiring
+capacitance but no resistance, so the tables leave out the delay that the poly and li1 resistance add.
 
 ## Running it
 
